@@ -1,0 +1,348 @@
+#include "template.hpp"
+
+#include <algorithm>
+#include <fstream>
+#include <sstream>
+
+namespace zarth {
+
+namespace {
+
+const nlohmann::json& lookup(const nlohmann::json& document, const std::string& path)
+{
+    const nlohmann::json* node = &document;
+    std::stringstream parts(path);
+    std::string part;
+    while (std::getline(parts, part, '.')) {
+        if (!node->is_object() || !node->contains(part))
+            throw TemplateError("template: missing key '" + path + "'");
+        node = &(*node)[part];
+    }
+    return *node;
+}
+
+Coord length(const nlohmann::json& document, const std::string& path)
+{
+    const auto& node = lookup(document, path);
+    if (!node.is_number())
+        throw TemplateError("template: key '" + path + "' is not a number");
+    return um(node.get<double>());
+}
+
+int count(const nlohmann::json& document, const std::string& path)
+{
+    const auto& node = lookup(document, path);
+    if (!node.is_number_integer())
+        throw TemplateError("template: key '" + path + "' is not an integer");
+    return node.get<int>();
+}
+
+std::string text(const nlohmann::json& document, const std::string& path)
+{
+    const auto& node = lookup(document, path);
+    if (!node.is_string())
+        throw TemplateError("template: key '" + path + "' is not a string");
+    return node.get<std::string>();
+}
+
+void pair(const nlohmann::json& document, const std::string& path, Coord& x, Coord& y)
+{
+    const auto& node = lookup(document, path);
+    if (!node.is_array() || node.size() != 2 || !node[0].is_number() || !node[1].is_number())
+        throw TemplateError("template: key '" + path + "' is not a pair of numbers");
+    x = um(node[0].get<double>());
+    y = um(node[1].get<double>());
+}
+
+std::string show(Coord value)
+{
+    std::ostringstream out;
+    out << to_um(value);
+    return out.str();
+}
+
+} // namespace
+
+Coord Template::rule(const std::string& name) const
+{
+    auto found = rules.find(name);
+    if (found == rules.end())
+        throw TemplateError("template: no kit rule '" + name + "'");
+    return found->second;
+}
+
+Layer Template::layer(const std::string& name) const
+{
+    auto found = layers.find(name);
+    if (found == layers.end())
+        throw TemplateError("template: no layer '" + name + "'");
+    return found->second;
+}
+
+Template parse_template(const nlohmann::json& document)
+{
+    if (!document.is_object())
+        throw TemplateError("template: not a JSON object");
+
+    Template tech;
+    tech.kit = text(document, "kit");
+    if (text(document, "unit") != "um")
+        throw TemplateError("template: unit must be um");
+
+    tech.site_name = text(document, "site.name");
+    tech.site_class = text(document, "site.class");
+    tech.site_symmetry = text(document, "site.symmetry");
+    tech.site_width = length(document, "site.width");
+    tech.site_height = length(document, "site.height");
+
+    tech.m1_first = length(document, "metal1.first_track");
+    tech.m1_pitch = length(document, "metal1.pitch");
+    tech.m1_tracks = count(document, "metal1.tracks");
+    tech.m1_wire = length(document, "metal1.wire_width");
+    pair(document, "metal1.via_pad", tech.m1_pad_x, tech.m1_pad_y);
+
+    tech.m2_first = length(document, "metal2.first_track");
+    tech.m2_pitch = length(document, "metal2.pitch");
+    tech.m2_wire = length(document, "metal2.wire_width");
+    pair(document, "metal2.via_pad", tech.m2_pad_x, tech.m2_pad_y);
+
+    tech.rail_width = length(document, "rails.width");
+    tech.vss_track = count(document, "rails.vss_track");
+    tech.vdd_track = count(document, "rails.vdd_track");
+
+    tech.pin_first = count(document, "pins.first_track");
+    tech.pin_last = count(document, "pins.last_track");
+    tech.pin_metal2_tracks = count(document, "pins.metal2_tracks");
+
+    tech.keepout_m1 = length(document, "keepout.metal1");
+    tech.keepout_m2 = length(document, "keepout.metal2");
+    tech.keepout_activ = length(document, "keepout.activ");
+
+    tech.nwell_bottom = length(document, "nwell.bottom");
+    tech.nwell_overhang = length(document, "nwell.overhang");
+
+    tech.ptap_height = length(document, "ties.ptap_height");
+    tech.ntap_height = length(document, "ties.ntap_height");
+    tech.end_inset = length(document, "ties.end_inset");
+    tech.end_contact_rows = count(document, "ties.end_contact_rows");
+
+    tech.psd_tie_bottom = length(document, "psd.tie_bottom");
+    tech.psd_tie_top = length(document, "psd.tie_top");
+    tech.psd_pmos_bottom = length(document, "psd.pmos_bottom");
+    tech.psd_pmos_top = length(document, "psd.pmos_top");
+    tech.psd_side = length(document, "psd.side_extension");
+
+    const auto& devices = lookup(document, "devices");
+    if (!devices.is_object() || devices.empty())
+        throw TemplateError("template: key 'devices' holds no device");
+    for (const auto& [name, entry] : devices.items()) {
+        DeviceRegion region;
+        region.name = name;
+        const std::string type = text(document, "devices." + name + ".type");
+        if (type != "n" && type != "p")
+            throw TemplateError("template: device '" + name + "' has type '" + type + "'");
+        region.type = type[0];
+        region.bottom = length(document, "devices." + name + ".bottom");
+        region.top = length(document, "devices." + name + ".top");
+        tech.devices[name] = region;
+    }
+
+    tech.poly_width = length(document, "gate.poly_width");
+    tech.poly_pad = length(document, "gate.pad");
+    tech.poly_endcap = length(document, "gate.endcap");
+    tech.pad_to_activ = length(document, "gate.pad_to_activ");
+
+    tech.contact = length(document, "contact.size");
+    tech.contact_pitch = length(document, "contact.pitch");
+    tech.contact_activ = length(document, "contact.activ_enclosure");
+    tech.contact_m1_endcap = length(document, "contact.metal1_endcap");
+
+    tech.via1 = length(document, "via1.size");
+
+    tech.island_side = length(document, "island.side_keepout");
+    tech.island_top = length(document, "island.top");
+    tech.island_bottom = length(document, "island.bottom");
+    tech.island_ring = length(document, "island.ring_width");
+
+    tech.tvdd_track = count(document, "supply_tracks.TVDD");
+    tech.tvss_track = count(document, "supply_tracks.TVSS");
+
+    const auto& rules = lookup(document, "kit_rules");
+    if (!rules.is_object())
+        throw TemplateError("template: key 'kit_rules' is not an object");
+    for (const auto& [name, entry] : rules.items())
+        tech.rules[name] = length(document, "kit_rules." + name);
+
+    const auto& layers = lookup(document, "layers");
+    if (!layers.is_object())
+        throw TemplateError("template: key 'layers' is not an object");
+    for (const auto& [name, entry] : layers.items()) {
+        if (!entry.is_array() || entry.size() != 2 || !entry[0].is_number_integer()
+            || !entry[1].is_number_integer())
+            throw TemplateError("template: layer '" + name + "' is not a pair of integers");
+        tech.layers[name] = Layer{entry[0].get<int>(), entry[1].get<int>()};
+    }
+    for (const char* name : {"Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1", "Metal1.pin",
+                             "Metal1.text", "Via1", "Metal2", "Metal2.pin", "Metal2.text",
+                             "prBoundary"})
+        tech.layer(name);
+    return tech;
+}
+
+Template load_template(const nlohmann::json& document)
+{
+    Template tech = parse_template(document);
+    auto broken = check_template(tech);
+    if (!broken.empty()) {
+        std::string message = "template: rule " + broken.front().rule + " broken: "
+                              + broken.front().detail;
+        for (std::size_t i = 1; i < broken.size(); ++i)
+            message += "; rule " + broken[i].rule + " broken: " + broken[i].detail;
+        throw TemplateError(message);
+    }
+    return tech;
+}
+
+Template read_template(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw TemplateError("template: cannot read " + path);
+    nlohmann::json document;
+    try {
+        in >> document;
+    } catch (const nlohmann::json::exception& error) {
+        throw TemplateError("template: " + path + " is not valid JSON: " + error.what());
+    }
+    return load_template(document);
+}
+
+std::vector<RuleBreak> check_template(const Template& t)
+{
+    std::vector<RuleBreak> broken;
+    auto need = [&broken](bool holds, const std::string& rule, const std::string& detail) {
+        if (!holds)
+            broken.push_back({rule, detail});
+    };
+    auto at_least = [&need](Coord value, Coord limit, const std::string& rule,
+                            const std::string& what) {
+        need(value >= limit, rule, what + " is " + show(value) + " um, below " + show(limit) + " um");
+    };
+    auto at_most = [&need](Coord value, Coord limit, const std::string& rule,
+                           const std::string& what) {
+        need(value <= limit, rule, what + " is " + show(value) + " um, above " + show(limit) + " um");
+    };
+
+    // grid
+    need(t.site_width == t.m2_pitch, "site_width",
+         "site width " + show(t.site_width) + " um differs from the Metal2 pitch " + show(t.m2_pitch) + " um");
+    need(t.site_height == t.m1_tracks * t.m1_pitch, "site_height",
+         "site height " + show(t.site_height) + " um differs from " + std::to_string(t.m1_tracks)
+             + " Metal1 tracks of " + show(t.m1_pitch) + " um");
+    need(2 * t.m1_first == t.m1_pitch, "metal1_offset",
+         "first Metal1 track at " + show(t.m1_first) + " um is not half the pitch, so N and FS rows would not share tracks");
+    need(2 * t.m2_first == t.m2_pitch, "metal2_offset",
+         "first Metal2 track at " + show(t.m2_first) + " um is not half the pitch, so mirrored cells would not share tracks");
+
+    // rails
+    need(t.vss_track == 0 && t.vdd_track == t.m1_tracks - 1, "rail_tracks",
+         "rails must lie on the first and last Metal1 track");
+    at_most(t.track_y(t.vss_track), t.rail_width / 2, "rail_tracks", "VSS track distance from the bottom edge");
+    at_most(t.site_height - t.track_y(t.vdd_track), t.rail_width / 2, "rail_tracks",
+            "VDD track distance from the top edge");
+
+    // signal pin tracks
+    need(t.pin_first > t.vss_track && t.pin_last < t.vdd_track && t.pin_first <= t.pin_last, "pin_tracks",
+         "pin tracks must lie between the rail tracks");
+    const Coord m1_height = std::max(t.m1_wire, t.m1_pad_y);
+    at_least(t.track_y(t.pin_first) - m1_height / 2 - t.rail_width / 2, t.rule("metal1_wide_spacing"),
+             "rail_clearance", "space from the first pin track to the VSS rail");
+    at_least(t.site_height - t.rail_width / 2 - t.track_y(t.pin_last) - m1_height / 2,
+             t.rule("metal1_wide_spacing"), "rail_clearance", "space from the last pin track to the VDD rail");
+    need(t.pin_metal2_tracks >= 2, "pin_reach", "a pin must reach at least two Metal2 tracks");
+
+    // metal1 and metal2 grid spacing
+    at_least(t.m1_wire, t.rule("metal1_width"), "metal1_width", "Metal1 wire width");
+    at_least(t.m2_wire, t.rule("metal2_width"), "metal2_width", "Metal2 wire width");
+    at_least(t.m1_pitch - m1_height, t.rule("metal1_spacing"), "metal1_pitch", "space between Metal1 tracks");
+    const Coord m1_width = std::max(t.m1_wire, t.m1_pad_x);
+    at_least(t.m2_pitch - m1_width, t.rule("metal1_spacing"), "metal1_columns",
+             "space between Metal1 pads on neighbouring columns");
+    const Coord m2_width = std::max(t.m2_wire, t.m2_pad_x);
+    at_least(t.m2_pitch - m2_width, t.rule("metal2_spacing"), "metal2_pitch", "space between Metal2 tracks");
+
+    // via pads
+    at_least(std::min(t.m1_pad_x, t.m1_pad_y) - t.via1, 2 * t.rule("metal1_enclosure_via1"), "via1_metal1",
+             "Metal1 pad less Via1");
+    at_least(std::max(t.m1_pad_x, t.m1_pad_y) - t.via1, 2 * t.rule("metal1_endcap_via1"), "via1_metal1",
+             "Metal1 pad length less Via1");
+    at_least(std::min(t.m2_pad_x, t.m2_pad_y) - t.via1, 2 * t.rule("metal2_enclosure_via1"), "via1_metal2",
+             "Metal2 pad less Via1");
+    at_least(std::max(t.m2_pad_x, t.m2_pad_y) - t.via1, 2 * t.rule("metal2_endcap_via1"), "via1_metal2",
+             "Metal2 pad length less Via1");
+    need(static_cast<double>(t.m2_wire) * static_cast<double>(t.m1_pitch + t.m2_pad_y)
+             >= static_cast<double>(t.rule("metal2_min_area")) * 1000.0,
+         "metal2_jog_area", "a Metal2 jog of one track is below the kit's least Metal2 area");
+
+    // edge keep-outs, half the kit's spacing so that any two cells abut
+    at_least(2 * t.keepout_m1, t.rule("metal1_spacing"), "keepout_metal1", "twice the Metal1 keep-out");
+    at_least(2 * t.keepout_m2, t.rule("metal2_spacing"), "keepout_metal2", "twice the Metal2 keep-out");
+    at_least(2 * t.keepout_activ, t.rule("activ_spacing"), "keepout_activ", "twice the Activ keep-out");
+    at_least(t.m2_first - m1_width / 2, t.keepout_m1, "edge_column", "Metal1 pad on the edge column to the cell edge");
+    at_least(t.m2_first - m2_width / 2, t.keepout_m2, "edge_column", "Metal2 on the edge column to the cell edge");
+
+    // wells and implants
+    at_least(t.nwell_overhang - t.ntap_height / 2, t.rule("nwell_enclosure_ntap"), "nwell_overhang",
+             "NWell past the ntap");
+    at_least(t.psd_tie_top - t.ptap_height / 2, t.rule("psd_enclosure_pactiv_pwell"), "psd_tie",
+             "pSD past the ptap");
+    at_least(-t.psd_tie_bottom - t.ptap_height / 2, t.rule("psd_enclosure_pactiv_pwell"), "psd_tie",
+             "pSD below the ptap");
+    at_least(t.psd_tie_top - t.psd_tie_bottom, t.rule("psd_width"), "psd_tie", "pSD tie band height");
+    at_most(t.psd_pmos_top, t.site_height - t.ntap_height / 2 - t.rule("psd_space_ntap"), "psd_ntap",
+            "top of the PMOS pSD band");
+    at_least(t.psd_side + t.keepout_activ, t.rule("psd_enclosure_pactiv_nwell"), "psd_side",
+             "pSD past a P+ Activ at the keep-out");
+
+    for (const auto& [name, region] : t.devices) {
+        need(region.bottom < region.top, "device_region", name + " region is empty");
+        if (region.type == 'p') {
+            at_least(region.bottom - t.nwell_bottom, t.rule("nwell_enclosure_pactiv"), "pmos_region",
+                     name + " bottom above the NWell edge");
+            at_least(region.bottom - t.psd_pmos_bottom, t.rule("psd_enclosure_pgate"), "pmos_region",
+                     name + " bottom above the pSD band edge");
+            at_least(t.psd_pmos_top - region.top, t.rule("psd_enclosure_pgate"), "pmos_region",
+                     name + " top below the pSD band edge");
+        } else {
+            at_least(t.nwell_bottom - region.top, t.rule("nwell_space_nactiv"), "nmos_region",
+                     name + " top below the NWell edge");
+            at_least(t.psd_pmos_bottom - region.top, t.rule("psd_space_ngate"), "nmos_region",
+                     name + " top below the PMOS pSD band");
+            at_least(region.bottom - t.psd_tie_top, t.rule("psd_space_ngate"), "nmos_region",
+                     name + " bottom above the tie pSD band");
+        }
+    }
+
+    // gates and contacts
+    at_least(t.poly_width, t.rule("gatpoly_width"), "gate_poly", "poly width");
+    at_least(t.poly_endcap, t.rule("gatpoly_endcap"), "gate_endcap", "poly end cap");
+    at_least(t.pad_to_activ - t.contact / 2, t.rule("poly_contact_to_activ"), "gate_pad",
+             "gate contact to Activ");
+    at_least(t.poly_pad - t.contact, 2 * t.contact_activ, "gate_pad", "poly pad less contact");
+    at_least(t.m2_pitch - t.contact / 2 - t.poly_width / 2, t.rule("contact_to_gate"), "contact_gate",
+             "diffusion contact to gate poly on the next column");
+    at_least(2 * t.m2_pitch - t.poly_pad, t.rule("gatpoly_spacing"), "gate_pad",
+             "space between poly pads two columns apart");
+
+    // always-on islands
+    at_least(t.island_side, t.rule("nwell_space_different_net"), "island_side", "island keep-out from the side edges");
+    at_most(t.island_top, t.site_height - t.nwell_overhang - t.rule("nwell_space_different_net"), "island_top",
+            "island top");
+    need(t.island_bottom < t.island_top, "island_bottom", "island is empty");
+    need(t.tvdd_track >= 0 && t.tvss_track >= 0 && t.tvdd_track != t.tvss_track, "supply_tracks",
+         "TVDD and TVSS need two distinct Metal2 columns");
+
+    return broken;
+}
+
+} // namespace zarth

@@ -1,0 +1,133 @@
+#include "router.hpp"
+#include "template.hpp"
+
+#include <catch2/catch_test_macros.hpp>
+
+#include <map>
+#include <numeric>
+
+namespace {
+
+const std::string root = ZARTH_ROOT;
+
+const zarth::Template& tech()
+{
+    static const zarth::Template loaded = zarth::read_template(root + "/tech/template.json");
+    return loaded;
+}
+
+using zarth::GridNode;
+using zarth::metal1;
+using zarth::metal2;
+
+// union of touching shapes on one layer, and across a via
+int pieces(const std::vector<zarth::Shape>& shapes)
+{
+    std::vector<int> parent(shapes.size());
+    std::iota(parent.begin(), parent.end(), 0);
+    auto find = [&parent](int i) {
+        while (parent[i] != i)
+            i = parent[i] = parent[parent[i]];
+        return i;
+    };
+    for (std::size_t i = 0; i < shapes.size(); ++i)
+        for (std::size_t j = i + 1; j < shapes.size(); ++j) {
+            bool same_layer = shapes[i].layer == shapes[j].layer;
+            bool via_pair = shapes[i].layer == tech().layer("Via1") || shapes[j].layer == tech().layer("Via1");
+            if ((same_layer || via_pair) && shapes[i].box.touches(shapes[j].box))
+                parent[find(static_cast<int>(i))] = find(static_cast<int>(j));
+        }
+    int count = 0;
+    for (std::size_t i = 0; i < shapes.size(); ++i)
+        count += find(static_cast<int>(i)) == static_cast<int>(i);
+    return count;
+}
+
+bool spaced(const std::vector<zarth::Shape>& shapes)
+{
+    for (const auto& a : shapes)
+        for (const auto& b : shapes) {
+            if (a.net == b.net || !(a.layer == b.layer))
+                continue;
+            zarth::Coord gap = a.layer == tech().layer("Metal1") ? tech().rule("metal1_spacing")
+                                                                 : tech().rule("metal2_spacing");
+            if (a.layer == tech().layer("Via1"))
+                gap = tech().rule("via1_spacing");
+            if (a.box.grown(gap).overlaps(b.box))
+                return false;
+        }
+    return true;
+}
+
+zarth::Shape pad(const GridNode& node, const std::string& net)
+{
+    zarth::Coord x = tech().column_x(node.column);
+    zarth::Coord y = tech().track_y(node.track);
+    return {tech().layer("Metal1"),
+            {x - tech().m1_pad_x / 2, y - tech().m1_pad_y / 2, x + tech().m1_pad_x / 2, y + tech().m1_pad_y / 2},
+            net};
+}
+
+} // namespace
+
+TEST_CASE("two crossing nets are completed on two layers", "[router]")
+{
+    zarth::GridRouter router(tech(), 4);
+    const GridNode a_left{0, 6, metal1}, a_right{3, 6, metal1};
+    const GridNode b_low{1, 2, metal1}, b_high{1, 10, metal1};
+    std::vector<zarth::Shape> all = {pad(a_left, "a"), pad(a_right, "a"), pad(b_low, "b"), pad(b_high, "b")};
+    for (const auto& shape : all)
+        router.add_obstacle(shape);
+
+    auto wires = router.route_all({{"b", {{b_low}, {b_high}}}, {"a", {{a_left}, {a_right}}}});
+    all.insert(all.end(), wires.begin(), wires.end());
+
+    std::map<std::string, std::vector<zarth::Shape>> by_net;
+    for (const auto& shape : all)
+        by_net[shape.net].push_back(shape);
+    CHECK(pieces(by_net["a"]) == 1);
+    CHECK(pieces(by_net["b"]) == 1);
+    CHECK(spaced(all));
+
+    bool uses_metal2 = false;
+    for (const auto& shape : wires)
+        uses_metal2 = uses_metal2 || shape.layer == tech().layer("Metal2");
+    CHECK(uses_metal2);
+}
+
+TEST_CASE("a net walled in on both layers fails with its name", "[router]")
+{
+    zarth::GridRouter router(tech(), 1);
+    const zarth::Coord width = tech().site_width;
+    router.add_obstacle({tech().layer("Metal1"), {100, 2625, width - 100, 2835}, "wall"});
+    router.add_obstacle({tech().layer("Metal2"), {140, 200, width - 140, 6100}, "wall"});
+    router.add_obstacle(pad({0, 3, metal1}, "trapped"));
+    router.add_obstacle(pad({0, 9, metal1}, "trapped"));
+    try {
+        router.route({"trapped", {{{0, 3, metal1}}, {{0, 9, metal1}}}});
+        FAIL("the walled net was routed");
+    } catch (const zarth::RouteError& error) {
+        CHECK(std::string(error.what()).find("trapped") != std::string::npos);
+    }
+}
+
+TEST_CASE("a terminal under another net fails with the net's name", "[router]")
+{
+    zarth::GridRouter router(tech(), 3);
+    router.add_obstacle({tech().layer("Metal1"), {0, 2500, 3 * tech().site_width, 3000}, "other"});
+    try {
+        router.route({"buried", {{{1, 6, metal1}}, {{1, 10, metal1}}}});
+        FAIL("the buried terminal was routed");
+    } catch (const zarth::RouteError& error) {
+        CHECK(std::string(error.what()).find("buried") != std::string::npos);
+    }
+}
+
+TEST_CASE("the router prefers Metal1 along the tracks", "[router]")
+{
+    zarth::GridRouter router(tech(), 5);
+    auto wires = router.route({"n", {{{0, 4, metal1}}, {{4, 4, metal1}}}});
+    REQUIRE(wires.size() == 1);
+    CHECK(wires[0].layer == tech().layer("Metal1"));
+    CHECK(wires[0].box.height() == tech().m1_wire);
+}

@@ -1,5 +1,5 @@
 * zarth_inv_1: unit inverter, at the kit's unit sizes for 1.2 V
 .subckt zarth_inv_1 A Y VDD VSS
-mn Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-mp Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+xn Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+xp Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 .ends zarth_inv_1

@@ -3,7 +3,9 @@
 
 #include <catch2/catch_test_macros.hpp>
 
+#include <algorithm>
 #include <map>
+#include <tuple>
 #include <numeric>
 
 namespace {
@@ -130,4 +132,51 @@ TEST_CASE("the router prefers Metal1 along the tracks", "[router]")
     REQUIRE(wires.size() == 1);
     CHECK(wires[0].layer == tech().layer("Metal1"));
     CHECK(wires[0].box.height() == tech().m1_wire);
+}
+
+TEST_CASE("the nearer terminal is joined first, in either order", "[router]")
+{
+    const GridNode start{0, 5, metal1}, near{2, 5, metal1}, far{6, 5, metal1};
+    auto run = [](std::vector<std::vector<GridNode>> terminals) {
+        zarth::GridRouter router(tech(), 8);
+        auto wires = router.route({"n", terminals});
+        std::sort(wires.begin(), wires.end(), [](const zarth::Shape& a, const zarth::Shape& b) {
+            return std::tie(a.box.x1, a.box.y1, a.box.x2, a.box.y2) < std::tie(b.box.x1, b.box.y1, b.box.x2, b.box.y2);
+        });
+        return wires;
+    };
+    auto forward = run({{start}, {near}, {far}});
+    auto backward = run({{start}, {far}, {near}});
+    REQUIRE(forward.size() == backward.size());
+    for (std::size_t i = 0; i < forward.size(); ++i)
+        CHECK(forward[i].box == backward[i].box);
+    REQUIRE(forward.size() == 1);
+    CHECK(forward[0].box.x2 - forward[0].box.x1 == 6 * tech().m2_pitch + tech().m1_wire);
+}
+
+TEST_CASE("the shorter net is routed first, in either order", "[router]")
+{
+    const GridNode long_left{0, 6, metal1}, long_right{5, 6, metal1};
+    const GridNode short_low{2, 5, metal1}, short_high{2, 7, metal1};
+    auto run = [&](bool short_first) {
+        zarth::GridRouter router(tech(), 6);
+        std::vector<zarth::RouteNet> nets = {{"long", {{long_left}, {long_right}}},
+                                             {"short", {{short_low}, {short_high}}}};
+        if (short_first)
+            std::swap(nets[0], nets[1]);
+        std::map<std::string, std::vector<std::tuple<int, zarth::Coord, zarth::Coord, zarth::Coord, zarth::Coord>>> boxes;
+        for (const auto& shape : router.route_all(nets))
+            boxes[shape.net].emplace_back(shape.layer.number, shape.box.x1, shape.box.y1, shape.box.x2, shape.box.y2);
+        for (auto& [net, list] : boxes)
+            std::sort(list.begin(), list.end());
+        return boxes;
+    };
+    auto one = run(false);
+    auto other = run(true);
+    CHECK(one == other);
+
+    // the short net keeps its straight run, so the long one goes round it
+    REQUIRE(one["short"].size() == 1);
+    CHECK(std::get<1>(one["short"][0]) == tech().column_x(2) - tech().m1_wire / 2);
+    CHECK(one["long"].size() > 1);
 }

@@ -1,0 +1,90 @@
+zarthgen
+========
+
+zarthgen draws every cell of the library from its stick file on the row template. It reads ``tech/template.json`` and refuses a template that breaks one of its rules (see the template page), then builds each cell in four steps: the stick reader, compaction onto the template, routing of the nets left open, and the GDS and LEF writers.
+
+.. code-block:: sh
+
+   zarthgen --template tech/template.json --check
+   zarthgen --template tech/template.json --out build cells/*.stick
+
+The second form writes ``build/gds/NAME.gds`` for each cell, ``build/lef/zarth.lef`` with a macro for each cell that was built, and ``build/lef/zarth_site.lef``. A cell that fails leaves no GDS and no macro, and zarthgen exits with 1 once the other cells are written. ``make library`` runs this form on every stick file, and ``make views`` copies the two LEF files into ``lef/``.
+
+Stick files
+-----------
+
+A stick file is read line by line, and ``#`` starts a comment. The file name must be the cell name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Meaning
+   * - ``cell NAME``
+     - the cell name
+   * - ``sites N``
+     - width in sites, which is also the number of columns
+   * - ``class core|spacer|welltap``
+     - the LEF class (core by default)
+   * - ``ties strip|end``
+     - tie strips to both side edges, or row-end ties inset from them (strip by default)
+   * - ``port NAME input|output|inout|power|ground``
+     - a port, in the order of the schematic and the LEF
+   * - ``nets NAME ...``
+     - inner nets
+   * - ``device KIND w=W [l=L] [at=COLUMN] : NET GATE NET ...``
+     - a row of devices of a kit device (sg13_lv_nmos, sg13_lv_pmos) from column ``at``, diffusion and gate nets alternating one column each
+   * - ``gate COLUMN [n|p] track=K``
+     - the Metal1 track of a gate contact (shared gate, or the NMOS or PMOS half of a split gate)
+   * - ``pin NET track=K columns=FIRST-LAST``
+     - a Metal1 pin of a signal port on track ``K``, across the given Metal2 columns
+
+A row of ``n`` gates makes ``n`` devices with the width ``w``. Two rows of one kind need a free column between them. Every signal port needs a pin, and a pin must reach at least two Metal2 tracks. A gate without a ``gate`` line gets the first track that clears its diffusion. The reader refuses an unknown keyword, device, net or key, a track outside the signal tracks 1 to 13, a row past the cell, and any value it cannot read. Its message names the file, the line and the item (``cells/x.stick:10: w=0,74: cannot read '0,74' as a length in um``).
+
+The inverter reads:
+
+.. code-block:: text
+
+   cell zarth_inv_1
+   class core
+   sites 3
+
+   port A input
+   port Y output
+   port VDD power
+   port VSS ground
+
+   device sg13_lv_pmos w=1.12 : VDD A Y
+   device sg13_lv_nmos w=0.74 : VSS A Y
+   gate 1 track=6
+
+   pin A track=6 columns=0-1
+   pin Y track=8 columns=1-2
+
+Routing
+-------
+
+Each net that compaction leaves with more than one terminal (a diffusion strip, a gate contact, a pin or a rail) is routed on the grid of Metal1 and Metal2 tracks by Dijkstra's search on a Boost Graph. The graph holds a node for each track crossing on each layer, edges along and across each layer, and a Via1 edge at each crossing. Nodes and edges whose pad or wire would come within the kit's spacing of another net's metal, or cross the edge keep-out, are filtered out for that net. A net grows from its first terminal, joining the nearest remaining terminal each time. Nets are routed shortest first, and each routed net becomes an obstacle for the nets after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cost
+   * - Metal1 along a track
+     - 1.0
+   * - Metal1 across the tracks
+     - 2.0
+   * - Metal2 along a track
+     - 1.5
+   * - Metal2 across the tracks
+     - 4.0
+   * - Via1
+     - 2.0
+
+Metal1 is therefore preferred inside a cell, and Metal2 is left to the block's router where it can be. A net that cannot be completed stops the cell, with the net named.
+
+GDS and LEF
+-----------
+
+The stream writer writes one structure with one boundary for each rectangle and one text for each label, in database units of 1 nm, with fixed time stamps so that a rebuilt file is byte for byte the same. The LEF macro lists every Metal1 and Metal2 shape of a port's net under that pin, and the metal of inner nets under OBS. The rails are pins with SHAPE ABUTMENT, a spacer is CLASS CORE SPACER and zarth_tap is CLASS CORE WELLTAP.

@@ -45,5 +45,6 @@ signoff/zarth.toml configures the library and includes the locked specification,
 | cells/ | NAME.stick and NAME.spice |
 | lef/, verilog/ | committed views |
 | signoff/ | zarth.toml, zarth.limits.toml, pending |
+| benches/review/ | decks that checked the cases of the second review |
 | tests/cases/ | inputs that the tests use |
-| doc/ | the reference manual |
+| doc/ | the reference manual: template.rst, generator.rst, design_review.rst, budget.rst |

@@ -16,11 +16,11 @@ Each figure is the time that ``.ci/run`` printed on a clean clone of main, with 
      - Limit
      - Contents
    * - 2
-     - 58 s
+     - 65 s
      - 60 min
      - Debian packages present, zarthgen build, unit tests, the sign-off of zarth_inv_1, zarth_tap and zarth_fill_1
    * - 8
-     - 32 s
+     - 45 s
      - 30 min
      - the same
 

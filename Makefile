@@ -1,23 +1,40 @@
 BUILD ?= build
 JOBS ?= $(shell nproc)
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 TOOLS := $(BUILD)/cmake
 STICKS := $(sort $(wildcard cells/*.stick))
+MODELS := $(sort $(wildcard verilog/*.v))
+TYPICAL := lib/zarth_tt_1p20V_25C.lib
 
-.PHONY: library tools test views signoff clean
+.PHONY: library tools cells liberty verilog test views signoff clean
 
-library: tools
-	$(TOOLS)/zarthgen --template tech/template.json --out $(BUILD) $(STICKS)
+library: cells liberty verilog
 
 tools:
 	cmake -S . -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(TOOLS) -j $(JOBS)
 
+cells: tools
+	$(TOOLS)/zarthgen --template tech/template.json --out $(BUILD) $(STICKS)
+
+# extracts the cells with signoff extract, then characterises both corners
+liberty: cells
+	$(TOOLS)/zarthchar --corners char/corners.json --cells char/cells.json --lef $(BUILD)/lef/zarth.lef \
+	    --config signoff/zarth.toml --extracted $(BUILD)/extracted --out $(BUILD) --jobs $(JOBS)
+
+# specify delays come from the committed typical Liberty
+verilog:
+	$(PYTHON) char/specify.py --lib $(TYPICAL) --out $(BUILD)/verilog $(MODELS)
+
 test: library
 	ctest --test-dir $(TOOLS) --output-on-failure -j $(JOBS)
 
-# committed abstracts, compared with the built ones by [[rebuilt]]
-views: library
+# committed views, compared with the built ones by [[rebuilt]]
+views: cells liberty
 	cp $(BUILD)/lef/zarth.lef $(BUILD)/lef/zarth_site.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
+	$(MAKE) verilog
+	cp $(BUILD)/verilog/*.v verilog/
 
 signoff: library
 	signoff run signoff/zarth.toml

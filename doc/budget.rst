@@ -29,4 +29,22 @@ Most of the sign-off time is the kit's DRC deck on the three cells and on the ab
 Simulation runs
 ---------------
 
-No ngspice run belongs to the project yet. The run count of a full characterisation and the time of one run at the slowest grid point are entered here with the characteriser.
+A full characterisation (``make liberty``) starts 206 ngspice processes, 103 at each corner. Each corner holds 98 grid points of zarth_inv_1 (two input edges by seven slews by seven loads), two leakage states, one switching-threshold search of 14 operating points in one process, and one leakage run each for zarth_tap and zarth_fill_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runs
+     - Slowest grid point
+     - Its time
+   * - tt_1p20V_25C
+     - 103
+     - A rise, slew 2.5074 ns, load 0.001 pF
+     - 0.27 s
+   * - ss_1p08V_125C
+     - 103
+     - A rise, slew 2.5074 ns, load 0.001 pF
+     - 0.27 s
+
+The times are wall-clock seconds of single runs, read from ``build/char/runs.csv`` after ``taskset -c 7 zarthchar --jobs 1 --no-extract``, which took 36 s for all 206 runs on one core while the unit tests ran on other cores for part of that time. The slowest points are the slowest input ramp into the smallest load, where the step limit is finest against the longest ramp; the fall edge of the same point was within 0.01 s of the rise. Under ``make library`` with eight workers the same points read up to 0.46 s, because the runs share the cores.

@@ -49,7 +49,7 @@ Findings
      - with a process for every bisection step CI would not finish on two cores
      - high
      - bisections in one ngspice process, seeded from a neighbour, 3 by 3 setup and hold tables, CI timed on two cores
-     - CI timed on two cores (see the budgets page). The bisection is pending: ``plan:tool:zarthchar``
+     - CI timed on two cores (see the budgets page). zarthchar runs each bisection in one process (unit tests ``zarthchar_unit``, tag ``[bisection]``); setup and hold tables wait for zarth_rdff_1
    * - R8
      - node A of zarth_rdff_1 at its weak level cannot reach 10 fC
      - high

@@ -1,0 +1,68 @@
+#pragma once
+
+#include "logic.hpp"
+#include "ngspice.hpp"
+#include "spec.hpp"
+#include "table.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace zarth::charlib {
+
+struct ArcResult {
+    std::string input;
+    std::string output;
+    Sense sense = Sense::negative;
+    Grid rise; // output rising
+    Grid fall;
+};
+
+struct PinCapacitance {
+    double rise = 0;
+    double fall = 0;
+};
+
+struct Leakage {
+    std::string when;
+    double power = 0; // pW
+};
+
+struct Threshold {
+    std::string input;
+    std::string output;
+    std::string when;
+    double volts = 0;
+};
+
+struct CellResult {
+    CellSpec spec;
+    std::vector<ArcResult> arcs;
+    std::map<std::string, PinCapacitance> capacitance;
+    std::vector<Leakage> leakage;
+    std::vector<Threshold> thresholds;
+};
+
+struct CornerResult {
+    Corner corner;
+    std::vector<CellResult> cells;
+    int runs = 0;
+    double slowest_seconds = 0;
+    std::string slowest_label;
+    std::vector<std::pair<std::string, double>> seconds; // each run, in job order
+};
+
+struct Settings {
+    std::string extracted = "build/extracted";
+    std::string out = "build";
+    RunOptions run;
+};
+
+std::vector<CornerResult> characterise(const Library& library, const Settings& settings);
+
+// one grid point from the measures of its run, in ns, pF and pJ
+Point point_from(const std::map<std::string, double>& values, const Corner& corner, bool input_rises,
+                 bool output_rises, double load, double leakage_watts, const std::string& where);
+
+} // namespace zarth::charlib

@@ -1,0 +1,274 @@
+#include "decks.hpp"
+
+#include "logic.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+namespace zarth::charlib {
+
+namespace {
+
+std::string number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+std::string lower(std::string text)
+{
+    for (auto& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::string dut_line(const std::string& cell, const std::vector<std::string>& ports)
+{
+    std::string line = "xdut";
+    for (const auto& port : ports)
+        line += " " + lower(port);
+    return line + " " + cell + "\n";
+}
+
+std::string supplies(const Corner& corner, const std::map<std::string, std::string>& pg_pins)
+{
+    std::string text;
+    for (const auto& [pin, type] : pg_pins)
+        text += "vpg_" + lower(pin) + " " + lower(pin) + " 0 " + supply_of(type, corner) + "\n";
+    return text;
+}
+
+bool is_power(const std::string& type)
+{
+    return type == "primary_power" || type == "backup_power";
+}
+
+} // namespace
+
+std::string supply_of(const std::string& type, const Corner& corner)
+{
+    return is_power(type) ? number(corner.vdd) : "0";
+}
+
+std::string model_header(const Corner& corner, const std::string& netlist)
+{
+    const std::string models = expand_env("$PDK_ROOT") + "/ihp-sg13g2/libs.tech/ngspice/models/";
+    const std::string dio = corner.process == "tt" || corner.process == "ss" || corner.process == "ff"
+                                ? corner.process
+                                : "tt";
+    std::string text;
+    text += ".lib " + models + "cornerMOSlv.lib mos_" + corner.process + "\n";
+    text += ".lib " + models + "cornerMOShv.lib mos_" + corner.process + "\n";
+    text += ".lib " + models + "cornerRES.lib res_typ\n";
+    text += ".lib " + models + "cornerCAP.lib cap_typ\n";
+    text += ".lib " + models + "cornerHBT.lib hbt_typ\n";
+    text += ".lib " + models + "cornerDIO.lib dio_" + dio + "\n";
+    text += ".temp " + number(corner.temp) + "\n";
+    text += ".include " + netlist + "\n";
+    return text;
+}
+
+double ramp_time(double slew)
+{
+    return slew / 0.6;
+}
+
+double start_time()
+{
+    return 0.02;
+}
+
+double stop_time(double slew, double load)
+{
+    return start_time() + ramp_time(slew) + 2.0 + 40.0 * load;
+}
+
+double max_step(const Library& library, double slew, double load)
+{
+    // the output edge of a unit inverter lasts about 4 kohm times the load, and never under 20 ps
+    (void)slew;
+    const double edge_ns = 0.02 + 4.0 * load;
+    return std::clamp(edge_ns * 1000 / 20, library.step_ps_min, library.step_ps_max) / 1000;
+}
+
+std::vector<std::string> arc_measures(const ArcPoint& point)
+{
+    std::vector<std::string> names = {"t_in", "t_out", "t_first", "t_second", "q_in", "v_end"};
+    for (const auto& [pin, type] : point.pg_pins)
+        if (is_power(type))
+            names.push_back("q_" + lower(pin));
+    return names;
+}
+
+std::string arc_deck(const Library& library, const Corner& corner, const std::string& netlist, const ArcPoint& point)
+{
+    const double vdd = corner.vdd;
+    const double t0 = start_time();
+    const double t1 = t0 + ramp_time(point.slew);
+    const double tstop = stop_time(point.slew, point.load);
+    const std::string in = lower(point.input);
+    const std::string out = lower(point.output);
+    const double from = point.input_rises ? 0 : vdd;
+    const double to = point.input_rises ? vdd : 0;
+    const char* in_edge = point.input_rises ? "rise" : "fall";
+    const char* out_edge = point.output_rises ? "rise" : "fall";
+    const double first = point.output_rises ? 0.2 * vdd : 0.8 * vdd;
+    const double second = point.output_rises ? 0.8 * vdd : 0.2 * vdd;
+
+    std::ostringstream deck;
+    deck << "* zarthchar " << point.cell << " " << corner.name << " " << point.input << " " << in_edge << " to "
+         << point.output << " " << out_edge << ", slew " << number(point.slew) << " ns, load " << number(point.load)
+         << " pF\n";
+    deck << model_header(corner, netlist);
+    deck << supplies(corner, point.pg_pins);
+    deck << "vin " << in << " 0 pwl(0 " << number(from) << " " << number(t0) << "n " << number(from) << " "
+         << number(t1) << "n " << number(to) << ")\n";
+    for (const auto& [pin, value] : point.side)
+        deck << "vside_" << lower(pin) << " " << lower(pin) << " 0 " << (value ? number(vdd) : "0") << "\n";
+    deck << dut_line(point.cell, point.ports);
+    deck << "cload " << out << " 0 " << number(point.load) << "p\n";
+    deck << ".control\n";
+    deck << "tran " << number(max_step(library, point.slew, point.load)) << "n " << number(tstop) << "n 0 "
+         << number(max_step(library, point.slew, point.load)) << "n\n";
+    deck << "meas tran t_in when v(" << in << ")=" << number(vdd / 2) << " " << in_edge << "=1\n";
+    deck << "meas tran t_out when v(" << out << ")=" << number(vdd / 2) << " " << out_edge << "=1\n";
+    deck << "meas tran t_first when v(" << out << ")=" << number(first) << " " << out_edge << "=1\n";
+    deck << "meas tran t_second when v(" << out << ")=" << number(second) << " " << out_edge << "=1\n";
+    deck << "meas tran q_in integ i(vin) from=0 to=" << number(tstop) << "n\n";
+    for (const auto& [pin, type] : point.pg_pins)
+        if (is_power(type))
+            deck << "meas tran q_" << lower(pin) << " integ i(vpg_" << lower(pin) << ") from=0 to=" << number(tstop)
+                 << "n\n";
+    deck << "let v_end = v(" << out << ")[length(v(" << out << ")) - 1]\n";
+    for (const auto& name : arc_measures(point))
+        deck << "echo \"zc " << name << " $&" << name << "\"\n";
+    deck << ".endc\n.end\n";
+    return deck.str();
+}
+
+std::vector<std::string> leakage_measures(const std::map<std::string, std::string>& pg_pins,
+                                          const std::map<std::string, bool>& inputs)
+{
+    std::vector<std::string> names;
+    for (const auto& [pin, type] : pg_pins)
+        if (is_power(type))
+            names.push_back("p_vpg_" + lower(pin));
+    for (const auto& [pin, value] : inputs)
+        if (value)
+            names.push_back("p_vin_" + lower(pin));
+    return names;
+}
+
+std::string leakage_deck(const Corner& corner, const std::string& netlist, const std::string& cell,
+                         const std::vector<std::string>& ports, const std::map<std::string, std::string>& pg_pins,
+                         const std::map<std::string, bool>& inputs)
+{
+    std::ostringstream deck;
+    deck << "* zarthchar " << cell << " " << corner.name << " leakage "
+         << (inputs.empty() ? std::string("always") : when_text(inputs)) << "\n";
+    deck << model_header(corner, netlist);
+    deck << supplies(corner, pg_pins);
+    for (const auto& [pin, value] : inputs)
+        deck << "vin_" << lower(pin) << " " << lower(pin) << " 0 " << (value ? number(corner.vdd) : "0") << "\n";
+    deck << dut_line(cell, ports);
+
+    // power from every source at a supply level, inputs included, in W
+    deck << ".control\nop\n";
+    for (const auto& name : leakage_measures(pg_pins, inputs))
+        deck << "let " << name << " = -i(" << name.substr(2) << ") * " << number(corner.vdd) << "\n";
+    for (const auto& name : leakage_measures(pg_pins, inputs))
+        deck << "echo \"zc " << name << " $&" << name << "\"\n";
+    deck << ".endc\n.end\n";
+    return deck.str();
+}
+
+std::string bisection_control(const Bisection& search)
+{
+    auto trial = [&](const std::string& value, const std::string& result) {
+        std::string text = "alterparam " + search.param + " = " + value + "\nreset\n" + search.analysis + "\n";
+        for (const auto& line : search.predicate)
+            text += line + "\n";
+        text += "set " + result + " = \"$&okv\"\n";
+        return text;
+    };
+
+    std::ostringstream control;
+    control << "set low = " << number(search.low) << "\n";
+    control << "set high = " << number(search.high) << "\n";
+    control << trial("$low", "ok_low");
+    control << trial("$high", "ok_high");
+    control << "echo \"zc ok_low $ok_low\"\n";
+    control << "echo \"zc ok_high $ok_high\"\n";
+    control << "if $ok_low ne $ok_high\n";
+    control << "repeat " << search.steps << "\n";
+    control << "let mid = ($low + $high) / 2\n";
+    control << "set midv = \"$&mid\"\n";
+    control << trial("$midv", "ok_mid");
+    control << "if $ok_mid eq $ok_low\nset low = \"$midv\"\nelse\nset high = \"$midv\"\nend\n";
+    control << "end\n";
+    control << "end\n";
+    control << "echo \"zc low $low\"\n";
+    control << "echo \"zc high $high\"\n";
+    return control.str();
+}
+
+std::vector<std::string> bisection_measures()
+{
+    return {"ok_low", "ok_high", "low", "high"};
+}
+
+BisectionResult bisection_result(const std::map<std::string, double>& values, const Bisection& search,
+                                 const std::string& where)
+{
+    const double ok_low = values.at("ok_low");
+    const double ok_high = values.at("ok_high");
+    for (double ok : {ok_low, ok_high})
+        if (ok != 0 && ok != 1)
+            throw CharError(where + ": the pass test gave " + number(ok) + ", not 0 or 1");
+    if (ok_low == ok_high)
+        throw CharError(where + ": not bracketed, " + search.param + " = " + number(search.low) + " and "
+                        + number(search.high) + " both " + (ok_low == 1 ? "pass" : "fail"));
+    BisectionResult result{values.at("low"), values.at("high")};
+    const double width = std::abs(search.high - search.low) / std::pow(2.0, search.steps);
+    if (std::abs(result.high - result.low) > 1.01 * width + 1e-6 * std::abs(search.high - search.low))
+        throw CharError(where + ": the bisection did not narrow to " + number(width));
+    return result;
+}
+
+Bisection seeded(Bisection search, double neighbour, double half_width, int steps)
+{
+    search.low = neighbour - half_width;
+    search.high = neighbour + half_width;
+    search.steps = steps;
+    return search;
+}
+
+std::string threshold_deck(const Library& library, const Corner& corner, const std::string& netlist,
+                           const CellSpec& cell, const std::string& input, const std::string& output,
+                           const std::map<std::string, bool>& side)
+{
+    Bisection search;
+    search.param = "vsweep";
+    search.low = cell.threshold_bracket.low * corner.vdd;
+    search.high = cell.threshold_bracket.high * corner.vdd;
+    search.steps = library.threshold_steps;
+    search.predicate = {"let okv = v(" + lower(output) + ") gt v(" + lower(input) + ")"};
+
+    std::ostringstream deck;
+    deck << "* zarthchar " << cell.name << " " << corner.name << " switching threshold of " << input << " to "
+         << output << "\n";
+    deck << model_header(corner, netlist);
+    deck << ".param vsweep=" << number(search.low) << "\n";
+    deck << supplies(corner, cell.pg_pins);
+    deck << "vin " << lower(input) << " 0 {vsweep}\n";
+    for (const auto& [pin, value] : side)
+        deck << "vside_" << lower(pin) << " " << lower(pin) << " 0 " << (value ? number(corner.vdd) : "0") << "\n";
+    deck << dut_line(cell.name, cell.ports);
+    deck << ".control\n" << bisection_control(search) << ".endc\n.end\n";
+    return deck.str();
+}
+
+} // namespace zarth::charlib

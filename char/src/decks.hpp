@@ -1,0 +1,70 @@
+#pragma once
+
+#include "spec.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace zarth::charlib {
+
+struct ArcPoint {
+    std::string cell;
+    std::vector<std::string> ports;
+    std::map<std::string, std::string> pg_pins;
+    std::string input;
+    std::string output;
+    bool input_rises = true;
+    bool output_rises = true;
+    std::map<std::string, bool> side;
+    double slew = 0;
+    double load = 0;
+};
+
+struct Bisection {
+    std::string param;
+    double low = 0;
+    double high = 0;
+    int steps = 12;
+    std::string analysis = "op";
+    std::vector<std::string> predicate; // control lines that set the vector okv to 0 or 1
+};
+
+struct BisectionResult {
+    double low = 0;
+    double high = 0;
+    double value() const { return (low + high) / 2; }
+};
+
+std::string model_header(const Corner& corner, const std::string& netlist);
+
+// straight input ramp, 20 to 80 percent in slew
+double ramp_time(double slew);
+double start_time();
+double stop_time(double slew, double load);
+double max_step(const Library& library, double slew, double load);
+
+std::string arc_deck(const Library& library, const Corner& corner, const std::string& netlist, const ArcPoint& point);
+std::vector<std::string> arc_measures(const ArcPoint& point);
+
+std::string leakage_deck(const Corner& corner, const std::string& netlist, const std::string& cell,
+                         const std::vector<std::string>& ports, const std::map<std::string, std::string>& pg_pins,
+                         const std::map<std::string, bool>& inputs);
+std::vector<std::string> leakage_measures(const std::map<std::string, std::string>& pg_pins,
+                                          const std::map<std::string, bool>& inputs);
+
+std::string bisection_control(const Bisection& search);
+std::vector<std::string> bisection_measures();
+BisectionResult bisection_result(const std::map<std::string, double>& values, const Bisection& search,
+                                 const std::string& where);
+
+// a search seeded from a neighbouring grid point
+Bisection seeded(Bisection search, double neighbour, double half_width, int steps);
+
+std::string threshold_deck(const Library& library, const Corner& corner, const std::string& netlist,
+                           const CellSpec& cell, const std::string& input, const std::string& output,
+                           const std::map<std::string, bool>& side);
+
+std::string supply_of(const std::string& type, const Corner& corner);
+
+} // namespace zarth::charlib

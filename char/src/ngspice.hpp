@@ -1,0 +1,35 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace zarth::charlib {
+
+struct Job {
+    std::string label;
+    std::string folder;
+    std::string deck;
+    std::vector<std::string> measures;
+};
+
+struct Outcome {
+    bool ok = false;
+    std::string error;
+    std::map<std::string, double> values;
+    double seconds = 0;
+};
+
+struct RunOptions {
+    std::string ngspice = "ngspice";
+    int workers = 1;
+};
+
+std::string spiceinit_text();
+
+// results are printed by the decks as "zc NAME VALUE", one line each
+Outcome read_log(const std::string& log, int status, const std::vector<std::string>& measures);
+
+std::vector<Outcome> run_jobs(const std::vector<Job>& jobs, const RunOptions& options);
+
+} // namespace zarth::charlib

@@ -1,0 +1,64 @@
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace zarth::charlib {
+
+struct CharError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Corner {
+    std::string name;
+    std::string process;
+    double vdd = 0;
+    double temp = 0;
+    std::string kit_liberty;
+    std::vector<double> slews;
+    std::vector<double> loads;
+};
+
+struct Bracket {
+    double low = 0;
+    double high = 0;
+};
+
+struct CellSpec {
+    std::string name;
+    std::string role = "logic";
+    std::map<std::string, std::string> pg_pins;
+    std::vector<std::string> inputs;
+    std::map<std::string, std::string> functions;
+    std::vector<std::string> ports;
+    double area = 0;
+    bool threshold = false;
+    Bracket threshold_bracket{0.25, 0.75};
+};
+
+struct Library {
+    std::string name;
+    std::vector<Corner> corners;
+    std::vector<CellSpec> cells;
+    double step_ps_min = 1;
+    double step_ps_max = 20;
+    int threshold_steps = 12;
+};
+
+// index points of the kit's Liberty, first delay table of the named cell
+void read_kit_indices(const std::string& path, const std::string& cell, std::vector<double>& slews,
+                      std::vector<double>& loads);
+
+// port order of the subcircuit in an extracted netlist
+std::vector<std::string> read_ports(const std::string& netlist, const std::string& cell);
+
+// SIZE of a macro in a LEF file, in um squared
+double read_lef_area(const std::string& lef, const std::string& cell);
+
+std::string expand_env(const std::string& text);
+
+Library read_library(const std::string& corners_json, const std::string& cells_json);
+
+} // namespace zarth::charlib

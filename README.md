@@ -2,15 +2,15 @@
 
 Zarth is a power-gating cell library for the IHP SG13G2 process, made for a low-duty-cycle housekeeping ASIC in a radiation environment. It holds header and footer switches, retention flip-flops and latches whose balloon latches sit on the always-on supply, and the logic cells that a gated block needs. Every cell sits on one tall row template (a 0.48 um by 6.30 um site) and is judged by the least energy at 1.2 V.
 
-Each cell is written as a stick file (cells/NAME.stick) and drawn by zarthgen, a C++17 program that compacts the sticks onto the template, wires Metal1 and Metal2 with a grid router built on Boost Graph, and writes GDS with its own stream writer and the LEF abstracts. Schematics (cells/NAME.spice) and Verilog models (verilog/NAME.v) are written by hand.
+Each cell is written as a stick file (cells/NAME.stick) and drawn by zarthgen, a C++17 program that compacts the sticks onto the template, wires Metal1 and Metal2 with a grid router built on Boost Graph, and writes GDS with its own stream writer and the LEF abstracts. zarthchar, a second C++17 program, characterises the extracted cells in ngspice and writes the Liberty of both corners. Schematics (cells/NAME.spice) and the function of each Verilog model (verilog/NAME.v) are written by hand, and the models' specify delays are generated from the typical Liberty.
 
 ## Cells
 
 | Cell | Function | Ports | State |
 |---|---|---|---|
-| zarth_inv_1 | Y = !A | A, Y, VDD, VSS | drawn, DRC and LVS clean |
-| zarth_tap | row-end NWell and substrate tie | VDD, VSS | drawn, DRC and LVS clean |
-| zarth_fill_1 | one-site filler | VDD, VSS | drawn, DRC and LVS clean |
+| zarth_inv_1 | Y = !A | A, Y, VDD, VSS | drawn, DRC and LVS clean, characterised at both corners |
+| zarth_tap | row-end NWell and substrate tie | VDD, VSS | drawn, DRC and LVS clean, rail-leakage bench |
+| zarth_fill_1 | one-site filler | VDD, VSS | drawn, DRC and LVS clean, rail-leakage bench |
 
 The cells of the plan that are not drawn yet, and every figure that is not met, are listed in signoff/pending.
 
@@ -18,17 +18,18 @@ The cells of the plan that are not drawn yet, and every figure that is not met, 
 
 On a fresh machine with Debian 13, the IHP SG13G2 kit under $PDK_ROOT and the tools below:
 
-    make library      # zarthgen, then build/gds/*.gds and build/lef/*.lef
-    make test         # unit tests, GDS read-back and generator cases
+    make library      # build/gds, build/lef, build/extracted, build/lib and build/verilog
+    make test         # unit tests, GDS read-back, generator, characteriser and bench cases
 
-`make views` copies the built LEF into lef/, where it is committed. `.ci/run` installs the Debian packages, builds from scratch with an empty HOME, runs both commands and then the sign-off.
+`make views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, where they are committed. `.ci/run` installs the Debian packages, builds from scratch with an empty HOME, runs both commands and then the sign-off.
 
 | Tool | Used for |
 |---|---|
-| `signoff` | the project's sign-off (DRC, LVS, extraction, abutment, LEF, Liberty and the specification) |
+| `signoff` | the project's sign-off (DRC, LVS, extraction, abutment, LEF, Liberty and the specification), and `signoff extract`, which zarthchar runs |
 | KLayout with its Python module ($PYTHON_EXE) | GDS read-back in the tests, and the kit's DRC deck |
 | Magic, Netgen, ngspice | extraction, LVS and simulation, run by `signoff` |
-| CMake, g++, Boost Graph, nlohmann-json, Catch2 | building zarthgen |
+| CMake, g++, Boost Graph, nlohmann-json, Catch2 | building zarthgen and zarthchar |
+| ngspice with the kit's OSDI models | characterisation and the benches |
 
 ## Sign-off
 
@@ -41,10 +42,12 @@ signoff/zarth.toml configures the library and includes the locked specification,
 | Path | Contents |
 |---|---|
 | gen/ | zarthgen sources and unit tests |
+| char/ | zarthchar sources and unit tests, corners.json, cells.json, the specify generator |
 | tech/ | template.json, the row template |
 | cells/ | NAME.stick and NAME.spice |
-| lef/, verilog/ | committed views |
+| lef/, lib/, verilog/ | committed views |
 | signoff/ | zarth.toml, zarth.limits.toml, pending |
+| benches/leak/ | rail-leakage benches of zarth_tap and zarth_fill_1 |
 | benches/review/ | decks that checked the cases of the second review |
 | tests/cases/ | inputs that the tests use |
-| doc/ | the reference manual: template.rst, generator.rst, design_review.rst, budget.rst |
+| doc/ | the reference manual: template.rst, generator.rst, characterisation.rst, design_review.rst, budget.rst |

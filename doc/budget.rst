@@ -16,15 +16,17 @@ Each figure is the time that ``.ci/run`` printed on a clean clone of main, with 
      - Limit
      - Contents
    * - 2
-     - 65 s
+     - 112 s
      - 60 min
-     - Debian packages present, zarthgen build, unit tests, the sign-off of zarth_inv_1, zarth_tap and zarth_fill_1
+     - Debian packages present, zarthgen and zarthchar build, characterisation of both corners (206 ngspice runs), the eleven tests, the sign-off of zarth_inv_1, zarth_tap and zarth_fill_1
    * - 8
-     - 45 s
+     - 42 s
      - 30 min
      - the same
 
-Most of the sign-off time is the kit's DRC deck on the three cells and on the abutment array. The Liberty, arcs, routed and specification checks end at once while their inputs are missing, so the times grow as the characteriser, the benches and the routed block arrive.
+These are the runs of commit 285037f. Both ended green with SIGNOFF OPEN, whose open items (routed and spec) all stand in signoff/pending.
+
+In the two-core log the sign-off took 17 s (abutment, its last check, ended at 17 s) and the tests 11 s; the rest is the Debian check, the build of zarthgen and zarthchar, the layouts, the extraction and the characterisation. The routed check and most specification rows end at once while their blocks and benches are missing, so the times grow as they arrive.
 
 Simulation runs
 ---------------

@@ -13,13 +13,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string number(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
-
 std::string side_text(const std::map<std::string, bool>& side)
 {
     return side.empty() ? "" : ", side " + when_text(side);

@@ -11,13 +11,6 @@ namespace zarth::charlib {
 
 namespace {
 
-std::string number(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
-
 std::string lower(std::string text)
 {
     for (auto& c : text)

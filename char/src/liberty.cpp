@@ -8,13 +8,6 @@ namespace zarth::charlib {
 
 namespace {
 
-std::string number(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
-
 std::string joined(const std::vector<double>& values)
 {
     std::string text;

@@ -1,5 +1,7 @@
 #include "spec.hpp"
 
+#include <cstdio>
+
 #include "logic.hpp"
 
 #include <cstdlib>
@@ -232,6 +234,13 @@ Library read_library(const std::string& corners_json, const std::string& cells_j
     if (library.corners.empty() || library.cells.empty())
         throw CharError(cells_json + ": no corner or no cell");
     return library;
+}
+
+std::string number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
 }
 
 } // namespace zarth::charlib

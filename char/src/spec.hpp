@@ -61,4 +61,7 @@ std::string expand_env(const std::string& text);
 
 Library read_library(const std::string& corners_json, const std::string& cells_json);
 
+// six significant digits, for decks and liberty
+std::string number(double value);
+
 } // namespace zarth::charlib

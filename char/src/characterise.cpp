@@ -21,6 +21,7 @@ std::string side_text(const std::map<std::string, bool>& side)
 // work that turns a finished run into part of a result
 struct Pending {
     Job job;
+    std::size_t corner = 0;
     std::function<void(const Outcome&, const std::vector<Outcome>&)> apply;
 };
 
@@ -64,6 +65,7 @@ std::vector<CornerResult> characterise(const Library& library, const Settings& s
     results.reserve(library.corners.size());
 
     for (const auto& corner : library.corners) {
+        const std::size_t first_work = work.size();
         CornerResult& corner_result = results.emplace_back();
         corner_result.corner = corner;
         corner_result.cells.reserve(library.cells.size());
@@ -226,11 +228,7 @@ std::vector<CornerResult> characterise(const Library& library, const Settings& s
                             pending.job.deck = threshold_deck(library, corner, netlist, cell_spec, input, output,
                                                               sides[s].values);
                             pending.job.measures = bisection_measures();
-                            Bisection search;
-                            search.param = "vsweep";
-                            search.low = spec.threshold_bracket.low * corner.vdd;
-                            search.high = spec.threshold_bracket.high * corner.vdd;
-                            search.steps = library.threshold_steps;
+                            const Bisection search = threshold_search(library, corner, cell_spec, input, output);
                             const std::string label = pending.job.label;
                             const std::string when = when_text(sides[s].values);
                             pending.apply = [target, search, label, input, output, when](
@@ -244,6 +242,8 @@ std::vector<CornerResult> characterise(const Library& library, const Settings& s
                 }
             }
         }
+        for (std::size_t k = first_work; k < work.size(); ++k)
+            work[k].corner = results.size() - 1;
     }
 
     std::vector<Job> jobs;
@@ -271,16 +271,16 @@ std::vector<CornerResult> characterise(const Library& library, const Settings& s
     for (std::size_t k = 0; k < work.size(); ++k)
         work[k].apply(by_work[k], by_work);
 
-    for (std::size_t k = 0; k < jobs.size(); ++k) {
-        for (auto& result : results) {
-            if (jobs[k].label.find(" " + result.corner.name + " ") == std::string::npos)
-                continue;
-            ++result.runs;
-            result.seconds.emplace_back(jobs[k].label, outcomes[k].seconds);
-            if (outcomes[k].seconds > result.slowest_seconds) {
-                result.slowest_seconds = outcomes[k].seconds;
-                result.slowest_label = jobs[k].label;
-            }
+    for (std::size_t k = 0; k < work.size(); ++k) {
+        if (job_of[k] == SIZE_MAX)
+            continue;
+        CornerResult& result = results[work[k].corner];
+        const Outcome& outcome = outcomes[job_of[k]];
+        ++result.runs;
+        result.seconds.emplace_back(work[k].job.label, outcome.seconds);
+        if (outcome.seconds > result.slowest_seconds) {
+            result.slowest_seconds = outcome.seconds;
+            result.slowest_label = work[k].job.label;
         }
     }
     return results;

@@ -79,10 +79,9 @@ double stop_time(double slew, double load)
     return start_time() + ramp_time(slew) + 2.0 + 40.0 * load;
 }
 
-double max_step(const Library& library, double slew, double load)
+double max_step(const Library& library, double load)
 {
-    // the output edge of a unit inverter lasts about 4 kohm times the load, and never under 20 ps
-    (void)slew;
+    // unit inverter edge, 20 ps plus 4 kohm times the load
     const double edge_ns = 0.02 + 4.0 * load;
     return std::clamp(edge_ns * 1000 / 20, library.step_ps_min, library.step_ps_max) / 1000;
 }
@@ -124,8 +123,8 @@ std::string arc_deck(const Library& library, const Corner& corner, const std::st
     deck << dut_line(point.cell, point.ports);
     deck << "cload " << out << " 0 " << number(point.load) << "p\n";
     deck << ".control\n";
-    deck << "tran " << number(max_step(library, point.slew, point.load)) << "n " << number(tstop) << "n 0 "
-         << number(max_step(library, point.slew, point.load)) << "n\n";
+    deck << "tran " << number(max_step(library, point.load)) << "n " << number(tstop) << "n 0 "
+         << number(max_step(library, point.load)) << "n\n";
     deck << "meas tran t_in when v(" << in << ")=" << number(vdd / 2) << " " << in_edge << "=1\n";
     deck << "meas tran t_out when v(" << out << ")=" << number(vdd / 2) << " " << out_edge << "=1\n";
     deck << "meas tran t_first when v(" << out << ")=" << number(first) << " " << out_edge << "=1\n";
@@ -239,9 +238,8 @@ Bisection seeded(Bisection search, double neighbour, double half_width, int step
     return search;
 }
 
-std::string threshold_deck(const Library& library, const Corner& corner, const std::string& netlist,
-                           const CellSpec& cell, const std::string& input, const std::string& output,
-                           const std::map<std::string, bool>& side)
+Bisection threshold_search(const Library& library, const Corner& corner, const CellSpec& cell,
+                           const std::string& input, const std::string& output)
 {
     Bisection search;
     search.param = "vsweep";
@@ -249,6 +247,14 @@ std::string threshold_deck(const Library& library, const Corner& corner, const s
     search.high = cell.threshold_bracket.high * corner.vdd;
     search.steps = library.threshold_steps;
     search.predicate = {"let okv = v(" + lower(output) + ") gt v(" + lower(input) + ")"};
+    return search;
+}
+
+std::string threshold_deck(const Library& library, const Corner& corner, const std::string& netlist,
+                           const CellSpec& cell, const std::string& input, const std::string& output,
+                           const std::map<std::string, bool>& side)
+{
+    const Bisection search = threshold_search(library, corner, cell, input, output);
 
     std::ostringstream deck;
     deck << "* zarthchar " << cell.name << " " << corner.name << " switching threshold of " << input << " to "

@@ -42,7 +42,7 @@ std::string model_header(const Corner& corner, const std::string& netlist);
 double ramp_time(double slew);
 double start_time();
 double stop_time(double slew, double load);
-double max_step(const Library& library, double slew, double load);
+double max_step(const Library& library, double load);
 
 std::string arc_deck(const Library& library, const Corner& corner, const std::string& netlist, const ArcPoint& point);
 std::vector<std::string> arc_measures(const ArcPoint& point);
@@ -60,6 +60,10 @@ BisectionResult bisection_result(const std::map<std::string, double>& values, co
 
 // a search seeded from a neighbouring grid point
 Bisection seeded(Bisection search, double neighbour, double half_width, int steps);
+
+// switching threshold search of a cell, over its stated bracket
+Bisection threshold_search(const Library& library, const Corner& corner, const CellSpec& cell,
+                           const std::string& input, const std::string& output);
 
 std::string threshold_deck(const Library& library, const Corner& corner, const std::string& netlist,
                            const CellSpec& cell, const std::string& input, const std::string& output,

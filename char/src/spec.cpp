@@ -1,9 +1,9 @@
 #include "spec.hpp"
 
-#include <cstdio>
-
 #include "logic.hpp"
 
+#include <algorithm>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <regex>

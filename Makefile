@@ -2,17 +2,24 @@ BUILD ?= build
 JOBS ?= $(shell nproc)
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 TOOLS := $(BUILD)/cmake
+VENV := $(BUILD)/venv
+VPYTHON := $(VENV)/bin/python
 STICKS := $(sort $(wildcard cells/*.stick))
-# zarth_rdff_1 is not characterised yet, so the typical Liberty has no delays for its specify block
-MODELS := $(filter-out verilog/zarth_rdff_1.v,$(sort $(wildcard verilog/*.v)))
+MODELS := $(sort $(wildcard verilog/*.v))
 TYPICAL := lib/zarth_tt_1p20V_25C.lib
 
 .PHONY: library tools cells liberty verilog test views header_study block signoff clean
 
 library: cells liberty verilog
 
-tools:
-	cmake -S . -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release
+# liberty-parser for char/libreader.py, beside the packages that $(PYTHON) sees
+$(VPYTHON):
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VPYTHON) -m pip install --quiet --disable-pip-version-check liberty-parser==0.0.29
+	$(VPYTHON) -c 'import klayout.db, liberty.parser'
+
+tools: $(VPYTHON)
+	cmake -S . -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release -DZARTH_PYTHON=$(abspath $(VPYTHON))
 	cmake --build $(TOOLS) -j $(JOBS)
 
 cells: tools
@@ -24,8 +31,8 @@ liberty: cells
 	    --config signoff/zarth.toml --extracted $(BUILD)/extracted --out $(BUILD) --jobs $(JOBS)
 
 # specify delays come from the committed typical Liberty
-verilog:
-	$(PYTHON) char/specify.py --lib $(TYPICAL) --out $(BUILD)/verilog $(MODELS)
+verilog: $(VPYTHON)
+	$(VPYTHON) char/specify.py --lib $(TYPICAL) --out $(BUILD)/verilog $(MODELS)
 
 test: library
 	ctest --test-dir $(TOOLS) --output-on-failure -j $(JOBS)

@@ -40,7 +40,7 @@ Ports
 
 Every control input passes through two always-on inverters, and clk through one. Each pair of stages has its own clock inverter in the gated region, so every stage sees the polarity of clk. An inverter sits in front of each stage, so the stages hold din and its complement in turn, and q follows din after 16 falling edges. Note that q leaves the gated region without an isolation cell, because zarth_isolo_1 and zarth_isohi_1 are not drawn yet.
 
-The clock is distributed in the Verilog. TritonCTS cannot build a tree from inverters alone: ``clock_tree_synthesis -buf_list zarth_inv_1 -root_buf zarth_inv_1`` stops with RSZ-0022 (no buffers found), and the library has no buffer yet. No step of the flow is timing-driven, so the flow needs no Liberty of zarth_rdff_1. While the typical Liberty lacks the cell, it is linked from its LEF alone (OpenROAD warns ORD-2011) and the flow log says so. The DEF was the same with and without that Liberty. The block's timing is not analysed.
+The clock is distributed in the Verilog. TritonCTS cannot build a tree from inverters alone: ``clock_tree_synthesis -buf_list zarth_inv_1 -root_buf zarth_inv_1`` stops with RSZ-0022 (no buffers found), and the library has no buffer yet. No step of the flow is timing-driven. The flow reads the typical Liberty, which holds zarth_rdff_1, and ``make block`` wrote the same DEF as it did before the cell was characterised, when the cell was linked from its LEF alone. The block's timing is not analysed.
 
 Floorplan
 ---------

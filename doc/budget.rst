@@ -50,3 +50,37 @@ A full characterisation (``make liberty``) starts 206 ngspice processes, 103 at 
      - 0.27 s
 
 The times are wall-clock seconds of single runs, read from ``build/char/runs.csv`` after ``taskset -c 7 zarthchar --jobs 1 --no-extract``, which took 36 s for all 206 runs on one core while the unit tests ran on other cores for part of that time. The slowest points are the slowest input ramp into the smallest load, where the step limit is finest against the longest ramp; the fall edge of the same point was within 0.01 s of the rise. Under ``make library`` with eight workers the same points read up to 0.46 s, because the runs share the cores.
+
+Flip-flop characterisation
+--------------------------
+
+zarth_rdff_1 adds 304 ngspice processes at each corner, so that ``make liberty`` now starts 820, 410 at each corner. Each corner holds 196 clock-to-output points (two output edges, seven slews, seven loads and two balloon states), 48 setup and hold searches and 24 pulse-width searches (each in both balloon states), four capacitance runs and eight leakage operating points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs of zarth_rdff_1, both corners
+     - Count
+     - Time on one core
+   * - setup searches
+     - 72
+     - 515 s
+   * - hold searches
+     - 72
+     - 522 s
+   * - pulse-width searches
+     - 48
+     - 329 s
+   * - clock-to-output points
+     - 392
+     - 389 s
+   * - capacitance and leakage
+     - 24
+     - 24 s
+   * - all
+     - 608
+     - 1779 s
+
+The times are the sums of the single runs in ``build/charwork/onecore/char/runs.csv``, written by ``taskset -c 2 build/cmake/zarthchar --corners char/corners.json --cells CELLS --lef build/lef/zarth.lef --no-extract --extracted build/extracted --out build/charwork/onecore --jobs 1``, where CELLS was ``char/cells.json`` with zarth_rdff_1 alone. The command took 29 min 40 s, and its Liberty of zarth_rdff_1 equals the one that ``make views`` wrote with two workers. The slowest single runs were the hold searches at a D slew of 2.5074 ns (10.3 s at tt, 12.8 s at ss), whose runs last longest because the slow data ramp pushes the storing edge late. Other work ran on the machine at the same time, a second characterisation on core 3 among it.
+
+``taskset -c 2,3 make views JOBS=2`` took 15 min 43 s, which is the whole of ``make library`` (the build, zarthgen, the extraction and the characterisation of all five cells at both corners, and the specify blocks) and the copies into ``lef/``, ``lib/`` and ``verilog/``. ``make library`` itself was not timed, because it shares ``build/`` with other work. ``.ci/run`` was not run with zarth_rdff_1 characterised.

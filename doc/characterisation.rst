@@ -1,7 +1,7 @@
 zarthchar
 =========
 
-zarthchar writes the library's Liberty at both corners from the netlists that ``signoff extract`` writes, so that the sign-off re-simulates exactly the netlist that was characterised. It runs the extraction itself, writes one ngspice deck for each grid point, leakage state and search, runs them in parallel with one ngspice thread each, and writes one Liberty file for each corner.
+zarthchar writes the library's Liberty at both corners from the netlists that ``signoff extract`` writes, so that the sign-off re-simulates exactly the netlist that was characterised. It runs the extraction itself into the folder that ``--extracted`` names, writes one ngspice deck for each grid point, leakage state and search, runs them in parallel with one ngspice thread each, and writes one Liberty file for each corner.
 
 .. code-block:: sh
 
@@ -9,6 +9,8 @@ zarthchar writes the library's Liberty at both corners from the netlists that ``
        --config signoff/zarth.toml --extracted build/extracted --out build --jobs 2
 
 ``make liberty`` runs this form, and ``make views`` copies ``build/lib/*.lib`` into ``lib/``, where the files are committed. ``char/specify.py`` then writes the Verilog models with specify delays taken from ``lib/zarth_tt_1p20V_25C.lib``. The sign-off compares the committed Liberty and Verilog with the rebuilt ones.
+
+``char/specify.py`` and the tests read Liberty through ``char/libreader.py``, which parses it with the liberty-parser package (0.0.29). ``make`` installs the package into ``build/venv``, a virtual environment that also sees the packages of ``$PYTHON_EXE``, and the tests run in it. The package keeps no line numbers, so a fault inside a group is reported with the group's path (for example ``cell (zarth_rdff_1) pin (Q) timing 1``) and only a syntax error with its line.
 
 Corners
 -------
@@ -52,8 +54,10 @@ Cells
      - the same, and ``is_filler_cell``
    * - switch
      - ``switch_cell_type : coarse_grain``, ``dont_touch`` and ``dont_use``, ``pg_function`` and ``switch_function`` on the switched rail, the switch pin with ``switch_pin`` and its capacitance, and the leakage of both states of the switch pin
+   * - flipflop
+     - an ``ff`` group, the clock-to-output arc on the storing edge, setup and hold of the data pin, the minimum pulse widths of the clock, pin capacitance, and the leakage of every clock and data state
 
-Every cell has a ``pg_pin`` group for each supply pin, and every signal pin names its related power and ground pins. The library maps VDD and TVDD to the corner's supply, and VSS and TVSS to 0 V.
+Every cell has a ``pg_pin`` group for each supply pin, and every signal pin names its related power and ground pins. The library maps VDD and TVDD to the corner's supply, and VSS and TVSS to 0 V. A logic cell relates its pins to its primary pins, and a flip-flop names them pin by pin, as described under Flip-flops.
 
 Measurement
 -----------
@@ -102,12 +106,88 @@ The first search in use is the switching threshold of each arc, the input level 
 
 These values were read from ``build/char/thresholds.csv`` after ``make library``. The test ``threshold_sweep`` repeats them with a DC sweep of the same netlist and requires agreement within 1 mV.
 
+Flip-flops
+----------
+
+A flip-flop is described in ``char/cells.json`` by the keys below. The library part of the file adds ``constraint_slews``, the indices of the corner's slews that the constraint tables take (0, 3 and 6, that is 0.0186, 0.3294 and 2.5074 ns), and ``seeded_steps``. ``char/corners.json`` gives ``search_step_ps``, the largest time step of every search run (10 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - zarth_rdff_1
+     - Meaning
+   * - ``clock``
+     - CLK, falling
+     - the clock pin and its storing edge; only the falling edge is characterised
+   * - ``data``, ``output``
+     - D, Q
+     - the data pin, and the output that carries the stored bit
+   * - ``held``
+     - SAVE and RESTORE at 0
+     - pins held at one level in every run, and named in every ``when``
+   * - ``related_pins``
+     - D and Q to VDD and VSS; CLK, SAVE and RESTORE to TVDD and TVSS
+     - the power and ground pg pin of every signal pin
+   * - ``stored_nodes``
+     - a and r at the bit, x and b at its complement
+     - inner nodes that carry the stored bit
+   * - ``dynamic_nodes``
+     - b while CLK is high
+     - stored nodes that only their charge holds at that clock level
+   * - ``retained_nodes``
+     - bl at 1 and blb at 0, and the other way round
+     - a latch that the held pins cut off from the data path, whose state no pin sets
+   * - ``pushout``
+     - 0.1
+     - growth of the clock-to-output delay that a constraint allows
+   * - ``brackets``
+     - setup -0.5 to 1.5 ns, hold -0.5 to 0.5 ns, pulse 0.01 to 2 ns
+     - hand brackets of the searches
+   * - ``seed_margin``
+     - 0.5 ns
+     - added to the half width of a seeded bracket
+
+The related pins follow the circuit: D feeds the master inverter and Q is driven by the output inverter, both on VDD and VSS, while CLK, SAVE and RESTORE drive the clock, SAVE and RESTORE inverters on TVDD and TVSS. VDD and VSS are ``primary_power`` and ``primary_ground``, TVDD and TVSS ``backup_power`` and ``backup_ground``. The Liberty cell holds ``ff (IQ, IQN)`` with ``clocked_on : "!CLK"`` and ``next_state : "D"``, and Q has ``function : "IQ"``. It carries no internal power.
+
+Every run starts with the clock high and the data at the complement of the bit to be stored, and a first clock fall stores that complement, so that each measured output edge is a change. The edges that set the state use the fastest slew of the grid. The balloon of zarth_rdff_1 (bl and blb) keeps whatever SAVE last wrote, and it changes the timing of the core through the RESTORE devices on node a. Each clock-to-output point and each search is therefore run with the balloon in both states, set by ``.ic``, and the slower delay or the larger constraint is stated. At tt the balloon holding the complement of the new bit makes Q fall up to 6.2 percent later and rise up to 2.2 percent later, with transitions up to 10.5 and 4.7 percent longer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - Clock-to-output delay and transition
+     - clock falling through 50 percent to the output at 50 percent, and the output from 20 to 80 percent, at every slew and load of the grid; ``cell_rise`` stores a 1 and ``cell_fall`` a 0
+   * - Setup
+     - the least time from the data's 50 percent point to the clock's, with the data moving to the bit, at which the bit is stored
+   * - Hold
+     - the least time from the clock's 50 percent point to the data's, with the data moving away from the bit, at which the bit is kept
+   * - Minimum pulse width, high and low
+     - the least time between the 50 percent points of the two clock edges of a high pulse (a low pulse) at which the bit is stored; the widest over both bits is stated
+   * - Pin capacitance
+     - charge from the pin's source over a rise and over a fall at the middle slew, each divided by the supply
+   * - Leakage
+     - power from every source at a supply level, inputs included, in each state of clock and data with the held pins at their levels, as the mean of both balloon states; the cell's figure is the mean of the states
+
+A bit counts as stored when the output lies within 10 percent of the supply of the bit's rail at a sample time after the storing edge, and when its last crossing of half the supply towards the bit comes no later than 1.1 times the clock-to-output delay of a reference run. The reference run is the same deck with a setup, hold or pulse so long that the data and clock ramps finish 0.5 ns apart. Each run ends with one more clock pulse that stores the bit in any case, so the output's last crossing always exists, and a failed capture shows as a crossing at that pulse, far past 1.1 times the reference delay. The delay is taken from the storing edge, which is the falling edge that ends a high pulse and the one that starts a low pulse. In the clock-to-output runs the data changes while the clock is low, so that the delay carries no push-out from a short setup.
+
+Setup and hold are tables of three data slews (``index_1``, ``constrained_pin_transition``) by three clock slews (``index_2``, ``related_pin_transition``), ``rise_constraint`` for a rising data edge. A rising data edge stores a 1 in the setup runs and keeps a 0 in the hold runs. The pulse widths are tables over the same three clock slews, and below one ramp the pulse is a triangle whose 50 percent points are the stated width apart.
+
+Each search is one ngspice process, as described under Bisection, which runs the reference first. The first point of every table starts from the hand bracket with 12 steps. Every other point is seeded from its neighbour, the point to its left or, in the first column, the point above, and takes 6 steps over the neighbour's result plus and minus ``seed_margin`` and half the change of the data ramp and of the clock ramp (of both clock ramps for a pulse). A threshold anywhere in a ramp moves from its 50 percent point by half the ramp at most, and the margin covers what the circuit adds. A run of zarthchar with ``seeded_steps`` 12 and ``seed_margin`` 2.0 found the largest step beyond the ramp bound at 0.21 ns (hold of D falling at D slew 2.5074 ns, between clock slews 0.0186 and 0.3294 ns, tt), less than half the margin. A seeded point is therefore known to within half its last bracket, which is 12 ps next to the first point, 36 ps at the slowest slews and 65 ps for a pulse width at the slowest clock. A pulse bracket starts no lower than the hand bracket. A search fails when it is not bracketed, when its longer end fails while the shorter passes, or when its reference does not store the bit. The searches are written to ``build/char/constraints.csv``.
+
+Leakage is an operating point with every stored node, the balloon and the output started by ``.nodeset``, the stored bit being the data's. In the states where the clock leaves a node dynamic, that node is held at its bit by a source whose own current is left out, because at the operating point it would settle where its leakage currents balance. For zarth_rdff_1 at tt, b then settles at 0.40 V with CLK and D high, and VDD draws 1.9 uW through R and Q, a state that the cell reaches only after tens of microseconds (the bench ``dynamic_rdff_1`` in ``benches/dynamic``). A run fails when a stored node, the balloon or the output is more than 10 percent of the supply from its level.
+
 Failures
 --------
 
 zarthchar stops at the first failure in the order of its runs, prints the cell, the corner and the point (the leakage state, the arc with its slew and load, or the search) with the reason and the run's log, and removes every ``.lib`` and ``.lib.part`` file from its output folder ``OUT/lib``, stale ones included. A missing netlist, an ngspice run that exits with an error or prints an error line, a measure that did not trigger, a result line that cannot be read, and an unbracketed search each fail this way. After a failure no further run is started.
 
 The test ``zarthchar_cli`` runs zarthchar on a 2 by 2 grid from the netlists of ``make library``, with stale Liberty files in place, and requires each of these cases to exit 1 with the cell, corner, point and reason in its message and no Liberty file left: a missing netlist, an ngspice that exits 1 (``tests/cases/char/failing_ngspice.sh``), an inverter whose NMOS line is removed (its output never falls), thresholds just below and just above the stated bracket, a garbled cell list, a missing corner list, and a switch whose ``switch_function`` is missing or cannot be parsed. A good run must write both corners with all four cells, and a run of the switch alone must give the Liberty lines of a coarse-grain header, a switch pin with a capacitance, and a Verilog model without a specify block.
+
+The same test runs zarth_rdff_1 alone at tt on the 2 by 2 grid, with constraint slews of 0.0186 and 0.3294 ns. The run must give the ``ff`` group, the falling-edge arc, the setup, hold and pulse-width tables and the backup pg pins, 48 searches each inside its bracket, and a specify block from ``char/specify.py``. It must exit 1 when ``brackets`` is missing, when the clock's edge is rising, and when the setup bracket (0.5 to 1.5 ns) lies above the setup time, so that the first search is not bracketed.
+
+The unit tests of ``char/tests/test_flipflop.cpp`` read a flip-flop entry and refuse 21 garbled entries and five garbled library keys, take the widest pulse width and the largest constraint whatever the order, and check the seeded bracket, the refusals of a search result, a run that waits for another's outcome, and the Liberty text. On the schematic of zarth_rdff_1 they require the setup search to give the same time from either end of its bracket, refuse an upper end one final step short of that time as not bracketed and accept one a step past it, refuse a deck that halves once fewer than its search states, and fail on the measure of a cell whose output inverter has no NMOS.
 
 Results
 -------
@@ -131,4 +211,36 @@ Results
      - 37.5 and 78.5 pW
      - 132 and 475 pW
 
-The figures are taken from ``lib/zarth_tt_1p20V_25C.lib`` and ``lib/zarth_ss_1p08V_125C.lib`` as written by ``make views``. The test ``hand_delay`` compares the rise and fall delay at 0.0186 ns and 0.3 pF with a hand calculation (the load and the extracted capacitance on Y, charged to half the supply by the mean of the device's saturation currents at full and half drain voltage, from a DC run of the extracted devices). At tt the table gives 0.844 ns rise and 0.674 ns fall, against 0.838 and 0.664 ns by hand.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of zarth_rdff_1
+     - tt_1p20V_25C
+     - ss_1p08V_125C
+   * - CLK to Q rise and fall, 0.0186 ns and 0.001 pF
+     - 0.181 and 0.194 ns
+     - 0.298 and 0.318 ns
+   * - CLK to Q rise and fall, 0.0966 ns and 0.0234 pF
+     - 0.311 and 0.355 ns
+     - 0.488 and 0.578 ns
+   * - Setup of D rising and falling, both slews 0.0186 ns
+     - 0.154 and 0.171 ns
+     - 0.261 and 0.282 ns
+   * - Hold of D rising and falling, both slews 0.0186 ns
+     - 0.010 and 0.024 ns
+     - 0.016 and 0.033 ns
+   * - Minimum pulse width of CLK high and low, 0.0186 ns
+     - 0.203 and 0.173 ns
+     - 0.338 and 0.262 ns
+   * - Capacitance of D, CLK, SAVE and RESTORE
+     - 36.5, 12.4, 10.6 and 13.2 fF
+     - 36.8, 12.2, 10.4 and 13.0 fF
+   * - Leakage, CLK low with D low and high, CLK high with D low and high
+     - 553, 427, 526 and 459 pW
+     - 3466, 2112, 3774 and 2435 pW
+
+The figures are taken from ``lib/zarth_tt_1p20V_25C.lib`` and ``lib/zarth_ss_1p08V_125C.lib`` as written by ``make views``. The capacitance of D is taken with CLK high, when D charges node a through T1; over the states that the sign-off's runs try, they find 6.9 to 36.4 fF at tt. The test ``hand_delay`` compares the rise and fall delay at 0.0186 ns and 0.3 pF with a hand calculation (the load and the extracted capacitance on Y, charged to half the supply by the mean of the device's saturation currents at full and half drain voltage, from a DC run of the extracted devices). At tt the table gives 0.844 ns rise and 0.674 ns fall, against 0.838 and 0.664 ns by hand.
+
+The test ``hand_delay_rdff`` repeats this for zarth_rdff_1 at tt, 0.0186 ns and 0.3 pF. By hand, the clock inverter charges CLKB, the master inverter and T2 in series charge B, and the output inverter charges the load and the wiring on Q, each node to half the supply, with the node capacitances taken as the extracted wiring (twice for a net that swings the other way) and the gate charge of the devices on the node, simulated alone. The table gives 1.088 ns rise and 0.995 ns fall against 0.983 and 0.751 ns by hand, 1.11 and 1.33 times, within the window of 0.74 to 1.35. The fall keeps less margin because the hand sum leaves out the slow edge of B, which T2 passes from the master inverter. The CLK capacitance of 12.40 fF is 0.997 times the hand figure of wiring and gate charge. The test also requires the simulated cell to keep Q through the rising clock edge and change it after the falling one, refuses copies of the Liberty with a ``rising_edge`` arc and with ``cell_rise`` and ``cell_fall`` exchanged, and simulates the point at 0.0186 ns and 0.0234 pF in both balloon states, where each delay and transition of the table must be within 2 percent of the slower state.
+
+The sign-off's checks ``liberty``, ``logic`` and ``rebuilt`` pass their items of zarth_rdff_1 at both corners, and ``arcs`` passes its setup, hold, pulse-width, delay and capacitance items, as run by ``signoff run signoff/zarth.toml --only liberty,arcs,logic,rebuilt``. Two kinds of item stay open, because the sign-off's runs cannot reach the state that the Liberty describes. The transition of Q falling at some points is up to 8 percent longer in the table than in the sign-off's runs, which hold SAVE and RESTORE low and so keep the balloon where their operating point puts it, with bl low, while the table states the slower state with bl high. The leakage of a state with CLK high is taken by the sign-off at an operating point where b has drifted to 0.40 V, as described under Flip-flops.

@@ -196,7 +196,7 @@ def liberty_delays(root, path):
         raise CheckError(f"cannot use Liberty {path}: no such file")
     sys.path.insert(0, str(root / "char"))
     try:
-        from liberty import read_liberty
+        from libreader import read_liberty
     except ImportError as error:
         raise CheckError(f"cannot import the Liberty reader from {root / 'char'}: {error}")
 

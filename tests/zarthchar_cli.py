@@ -6,9 +6,17 @@ import shutil
 import subprocess
 import sys
 
-CORNERS = ("tt_1p20V_25C", "ss_1p08V_125C")
 OFF_CEILING_PW = 1e4
 SWITCH = "zarth_hdrsw_x4"
+FLOP = "zarth_rdff_1"
+FLOP_LINES = ("ff (IQ, IQN) {", 'clocked_on : "!CLK";', 'next_state : "D";', "clock : true;",
+              "timing_type : falling_edge;", "timing_type : setup_falling;", "timing_type : hold_falling;",
+              "timing_type : min_pulse_width;", "pg_type : backup_power;", "pg_type : backup_ground;",
+              "related_power_pin : TVDD;", "lu_table_template (constraint_2x2) {", "lu_table_template (pulse_2) {")
+FLOP_SPECIFY = ("(negedge CLK => (Q +: D)) = (", "$setuphold(negedge CLK, posedge D, ", "$setuphold(negedge CLK, negedge D, ")
+# two kinds, two bits and a 2 by 2 table for setup and hold, two widths and two bits for the pulses,
+# each in both states of the balloon
+FLOP_SEARCHES = 2 * (2 * 2 * 4 + 2 * 2 * 2)
 SWITCH_LINES = ("switch_cell_type : coarse_grain;", "switch_pin : true;", 'pg_function : "TVDD";',
                 'switch_function : "SLEEP";', "pg_type : internal_power;", "related_power_pin : TVDD;")
 
@@ -16,20 +24,20 @@ SWITCH_LINES = ("switch_cell_type : coarse_grain;", "switch_pin : true;", 'pg_fu
 def switch_problems(root, lib, work):
     """The switch as the project's Liberty reader and specify.py see it."""
     sys.path.insert(0, str(root / "char"))
-    import liberty
+    import libreader as liberty
 
     text = lib.read_text()
     problems = [f"{lib.name} lacks '{line}'" for line in SWITCH_LINES if line not in text]
     try:
         cell = liberty.read_liberty(lib)[SWITCH]
     except (liberty.LibertyError, KeyError) as error:
-        return problems + [f"liberty.py on {lib.name}: {error!r}"]
+        return problems + [f"libreader.py on {lib.name}: {error!r}"]
     sleep = cell["pins"].get("SLEEP")
     if list(cell["pins"]) != ["SLEEP"] or not sleep or sleep["timing"] or not (sleep["capacitance"] or 0) > 0:
-        problems.append(f"liberty.py reads the pins of {SWITCH} as {cell['pins']}")
+        problems.append(f"libreader.py reads the pins of {SWITCH} as {cell['pins']}")
     whens = sorted(leak["when"] for leak in cell["leakage_power"])
     if whens != ["!SLEEP", "SLEEP"] or not all(leak["value"] > 0 for leak in cell["leakage_power"]):
-        problems.append(f"liberty.py reads the leakage of {SWITCH} as {cell['leakage_power']}")
+        problems.append(f"libreader.py reads the leakage of {SWITCH} as {cell['leakage_power']}")
 
     model = root / "tests/cases/char" / f"{SWITCH}.v"
     out = work / "verilog"
@@ -40,6 +48,30 @@ def switch_problems(root, lib, work):
         problems.append(f"specify.py exited {run.returncode}: {run.stderr.strip()}")
     elif "specify" in made.read_text().split("\n", 1)[1]:
         problems.append(f"specify.py wrote a specify block into {made.name}")
+    return problems
+
+
+def flop_problems(root, out, corners):
+    """The flip-flop's Liberty lines, its searches and the specify block written from its Liberty."""
+    problems = []
+    for corner in corners:
+        text = (out / "lib" / f"zarth_{corner}.lib").read_text()
+        problems += [f"zarth_{corner}.lib lacks '{line}'" for line in FLOP_LINES if line not in text]
+    searches = out / "char/constraints.csv"
+    rows = list(csv.DictReader(searches.open())) if searches.exists() else []
+    inside = [float(row["low_ns"]) <= float(row["result_ns"]) <= float(row["high_ns"]) for row in rows]
+    if len(rows) != FLOP_SEARCHES * len(corners) or not all(inside):
+        problems.append(f"constraints.csv holds {len(rows)} searches, {inside.count(False)} of them outside their "
+                        f"bracket, where {FLOP_SEARCHES * len(corners)} inside were expected")
+    model = root / "verilog" / f"{FLOP}.v"
+    lib = out / "lib" / f"zarth_{corners[0]}.lib"
+    run = subprocess.run([sys.executable, str(root / "char/specify.py"), "--lib", str(lib), "--out", str(out / "verilog"),
+                          str(model)], capture_output=True, text=True)
+    made = out / "verilog" / model.name
+    if run.returncode != 0 or not made.exists():
+        problems.append(f"specify.py exited {run.returncode}: {run.stderr.strip()}")
+    else:
+        problems += [f"{made.name} lacks '{line}'" for line in FLOP_SPECIFY if line not in made.read_text()]
     return problems
 
 
@@ -56,7 +88,7 @@ def main():
     work = pathlib.Path(args.work)
     cases = json.loads((cases_dir / "cases.json").read_text())
     folders = {"built": pathlib.Path(args.extracted), "stuck": work / "stuck", "empty": work / "empty"}
-    for cell in ("zarth_inv_1", "zarth_tap", "zarth_fill_1", SWITCH):
+    for cell in ("zarth_inv_1", "zarth_tap", "zarth_fill_1", SWITCH, FLOP):
         if not (folders["built"] / f"{cell}.spice").is_file():
             print(f"FAIL {folders['built']}/{cell}.spice is missing; run make library first")
             return 1
@@ -76,7 +108,7 @@ def main():
         out = work / name
         shutil.rmtree(out, ignore_errors=True)
         (out / "lib").mkdir(parents=True)
-        for corner in CORNERS:
+        for corner in ("tt_1p20V_25C", "ss_1p08V_125C"):
             (out / "lib" / f"zarth_{corner}.lib").write_text("stale\n")
 
         command = [args.zarthchar, "--corners", str(cases_dir / case.get("corners", "corners_small.json")),
@@ -96,9 +128,11 @@ def main():
             if part not in run.stderr:
                 problems.append(f"message lacks '{part}'")
         left = sorted(path.name for path in (out / "lib").iterdir())
+        corners = [entry["name"] for entry in json.loads(
+            (cases_dir / case.get("corners", "corners_small.json")).read_text())["corners"]] if case["exit"] == 0 else []
         if case["exit"] == 0:
             cells = [cell["name"] for cell in json.loads((cases_dir / case["cells"]).read_text())["cells"]]
-            for corner in CORNERS:
+            for corner in corners:
                 lib = out / "lib" / f"zarth_{corner}.lib"
                 text = lib.read_text() if lib.exists() else ""
                 for cell in cells:
@@ -108,10 +142,12 @@ def main():
                     problems.append(f"{lib.name} lacks the 2 by 2 grid")
                 if SWITCH in cells and lib.exists():
                     problems += switch_problems(root, lib, out / corner)
+            if FLOP in cells and not problems:
+                problems += flop_problems(root, out, corners)
             if SWITCH in cells:
                 summary = out / "char/switches.csv"
                 rows = list(csv.DictReader(summary.open())) if summary.exists() else []
-                if sorted(row["corner"] for row in rows) != sorted(CORNERS):
+                if sorted(row["corner"] for row in rows) != sorted(corners):
                     problems.append(f"switches.csv rows {rows}")
                 # an off state read with SLEEP low would carry the on-current into the grounded rail, milliamperes
                 for row in rows:

@@ -1,11 +1,13 @@
 #include "characterise.hpp"
 
 #include "decks.hpp"
+#include "flipflop.hpp"
 
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <functional>
+#include <tuple>
 
 namespace zarth::charlib {
 
@@ -22,6 +24,7 @@ std::string side_text(const std::map<std::string, bool>& side)
 struct Pending {
     Job job;
     std::size_t corner = 0;
+    std::size_t after = SIZE_MAX; // the work whose run this one's deck waits for
     std::function<void(const Outcome&, const std::vector<Outcome>&)> apply;
 };
 
@@ -37,6 +40,256 @@ std::function<void(const Outcome&, const std::vector<Outcome>&)> leakage_into(Ce
             throw CharError(label + ": the supplies take in current");
         target->leakage[slot].power = watts * 1e12;
     };
+}
+
+using Table = std::vector<std::vector<double>>;
+
+std::string slew_text(const std::string& pin, double slew)
+{
+    return pin + " slew " + number(slew) + " ns";
+}
+
+// constraint searches, leakage, capacitance and clock arcs of a flip-flop, in each state of its retained latch
+void flop_work(const Library& library, const Corner& corner, CellResult& cell, const std::string& netlist,
+               const std::string& folder, std::vector<Pending>& work)
+{
+    const CellSpec& spec = cell.spec;
+    const FlopSpec& flop = spec.flop;
+    const std::string head = spec.name + " " + corner.name + " ";
+    const std::vector<bool> retained = retained_states(spec);
+    std::vector<double> slews;
+    for (const auto index : library.constraint_slews)
+        slews.push_back(corner.slews[index]);
+    const std::size_t count = slews.size();
+    cell.constraints.slews = slews;
+    CellResult* target = &cell;
+
+    // one table or width list for each kind, bit and retained state, each slot filled by its search
+    using Key = std::tuple<int, bool, bool>;
+    auto tables = std::make_shared<std::map<Key, Table>>();
+    auto widths = std::make_shared<std::map<Key, std::vector<double>>>();
+    for (const Constraint kind : {Constraint::setup, Constraint::hold, Constraint::pulse_high, Constraint::pulse_low})
+        for (const bool value : {true, false})
+            for (const bool state : retained) {
+                const Key key{static_cast<int>(kind), value, state};
+                if (kind == Constraint::setup || kind == Constraint::hold)
+                    (*tables)[key] = Table(count, std::vector<double>(count));
+                else
+                    (*widths)[key] = std::vector<double>(count);
+            }
+
+    auto search_job = [&](const ConstraintPoint& point, const std::string& label, const std::string& name,
+                          std::shared_ptr<Bisection> search, double* slot) {
+        Pending pending;
+        pending.job.label = label;
+        pending.job.folder = folder + "/" + name;
+        pending.job.measures = constraint_measures();
+        pending.job.verify = [search, label](const Outcome& outcome) {
+            constraint_result(outcome.values, *search, label);
+        };
+        pending.apply = [target, search, label, point, slot](const Outcome& outcome, const std::vector<Outcome>&) {
+            *slot = constraint_result(outcome.values, *search, label);
+            target->searches.push_back({constraint_name(point.kind), point.value, point.retained, point.data_slew,
+                                        point.clock_slew, search->low, search->high, search->steps, *slot,
+                                        outcome.values.at("ref_delay") * 1e9});
+        };
+        return pending;
+    };
+
+    // a seeded search waits for its neighbour and centres its bracket on the neighbour's result
+    auto seed = [&](Pending& pending, std::size_t neighbour, const ConstraintPoint& point, const ConstraintPoint& near,
+                    std::shared_ptr<Bisection> search) {
+        pending.after = neighbour;
+        const CellSpec* cell_spec = &spec;
+        pending.job.prepare = [&library, &corner, netlist, cell_spec, point, near, search](const Outcome& outcome) {
+            const double centre = (outcome.values.at("low") + outcome.values.at("high")) / 2;
+            Bracket bracket = seeded_bracket(point, near, centre, cell_spec->flop.seed_margin);
+            // no pulse is narrower than the hand bracket's start
+            if (point.kind == Constraint::pulse_high || point.kind == Constraint::pulse_low)
+                bracket.low = std::max(bracket.low, cell_spec->flop.pulse.low);
+            *search = constraint_search(library, corner, *cell_spec, point, bracket, library.seeded_steps);
+            return constraint_deck(corner, netlist, *cell_spec, point, *search);
+        };
+    };
+
+    auto start = [&](Pending& pending, const ConstraintPoint& point, const Bracket& hand,
+                     std::shared_ptr<Bisection> search) {
+        *search = constraint_search(library, corner, spec, point, hand, library.threshold_steps);
+        pending.job.deck = constraint_deck(corner, netlist, spec, point, *search);
+    };
+
+    // setup and hold, each row seeded from the one above and each point from its left neighbour
+    for (const Constraint kind : {Constraint::setup, Constraint::hold}) {
+        const Bracket hand = kind == Constraint::setup ? flop.setup : flop.hold;
+        for (const bool value : {true, false}) {
+            for (const bool state : retained) {
+                const bool rises = data_rises({kind, value, 0, 0, state});
+                Table& table = tables->at(Key{static_cast<int>(kind), value, state});
+                std::vector<std::vector<std::size_t>> index(count, std::vector<std::size_t>(count));
+                for (std::size_t i = 0; i < count; ++i) {
+                    for (std::size_t j = 0; j < count; ++j) {
+                        const ConstraintPoint point{kind, value, slews[i], slews[j], state};
+                        const std::string label = head + constraint_name(kind) + " of " + flop.data + " "
+                                                  + (rises ? "rise" : "fall") + " to " + flop.clock + " fall, "
+                                                  + slew_text(flop.data, slews[i]) + ", "
+                                                  + slew_text(flop.clock, slews[j]) + retained_text(spec, state);
+                        const std::string name = constraint_name(kind) + "_" + (rises ? "rise" : "fall") + "_r"
+                                                 + std::to_string(state) + "_" + std::to_string(i) + "_"
+                                                 + std::to_string(j);
+                        auto search = std::make_shared<Bisection>();
+                        Pending pending = search_job(point, label, name, search, &table[i][j]);
+                        if (i == 0 && j == 0) {
+                            start(pending, point, hand, search);
+                        } else {
+                            const std::size_t near_i = j > 0 ? i : i - 1;
+                            const std::size_t near_j = j > 0 ? j - 1 : 0;
+                            seed(pending, index[near_i][near_j], point,
+                                 {kind, value, slews[near_i], slews[near_j], state}, search);
+                        }
+                        index[i][j] = work.size();
+                        work.push_back(pending);
+                    }
+                }
+            }
+        }
+    }
+
+    // pulse widths, each seeded from the next faster clock
+    for (const Constraint kind : {Constraint::pulse_high, Constraint::pulse_low}) {
+        for (const bool value : {false, true}) {
+            for (const bool state : retained) {
+                auto& list = widths->at(Key{static_cast<int>(kind), value, state});
+                for (std::size_t j = 0; j < count; ++j) {
+                    const ConstraintPoint point{kind, value, 0, slews[j], state};
+                    const std::string label = head + constraint_name(kind) + " of " + flop.clock + ", "
+                                              + slew_text(flop.clock, slews[j]) + ", storing " + (value ? "1" : "0")
+                                              + retained_text(spec, state);
+                    const std::string name = std::string(kind == Constraint::pulse_high ? "pulse_high_" : "pulse_low_")
+                                             + (value ? "1_r" : "0_r") + std::to_string(state) + "_" + std::to_string(j);
+                    auto search = std::make_shared<Bisection>();
+                    Pending pending = search_job(point, label, name, search, &list[j]);
+                    if (j == 0)
+                        start(pending, point, flop.pulse, search);
+                    else
+                        seed(pending, work.size() - 1, point, {kind, value, 0, slews[j - 1], state}, search);
+                    work.push_back(pending);
+                }
+            }
+        }
+    }
+
+    // each constraint serves for either retained state, and each width for either bit as well
+    Pending merge;
+    merge.apply = [target, tables, widths, retained](const Outcome&, const std::vector<Outcome>&) {
+        auto gather = [&](Constraint kind, bool value) {
+            std::vector<Table> found;
+            for (const bool state : retained)
+                found.push_back(tables->at(Key{static_cast<int>(kind), value, state}));
+            return largest(found);
+        };
+        auto pulse = [&](Constraint kind) {
+            std::vector<std::vector<double>> found;
+            for (const bool value : {false, true})
+                for (const bool state : retained)
+                    found.push_back(widths->at(Key{static_cast<int>(kind), value, state}));
+            return widest(found);
+        };
+        ConstraintTables& result = target->constraints;
+        // a rising data edge stores a 1 in a setup run and keeps a 0 in a hold run
+        result.setup_rise = gather(Constraint::setup, true);
+        result.setup_fall = gather(Constraint::setup, false);
+        result.hold_rise = gather(Constraint::hold, false);
+        result.hold_fall = gather(Constraint::hold, true);
+        result.pulse_high = pulse(Constraint::pulse_high);
+        result.pulse_low = pulse(Constraint::pulse_low);
+    };
+    work.push_back(merge);
+
+    // clock to output, storing 1 for the rising table and 0 for the falling one, the slower retained state
+    const std::size_t arc_slot = cell.arcs.size();
+    ArcResult& arc = cell.arcs.emplace_back();
+    arc.input = flop.clock;
+    arc.output = flop.output;
+    arc.timing_type = "falling_edge";
+    const std::size_t rows = corner.slews.size();
+    const std::size_t columns = corner.loads.size();
+    auto grids = std::make_shared<std::map<bool, std::vector<ArcGrid>>>();
+    for (const bool value : {true, false}) {
+        for (const bool state : retained) {
+            auto& list = (*grids)[value];
+            list.push_back({"retained " + std::to_string(state), Grid(rows, std::vector<Point>(columns))});
+            const std::size_t slot = list.size() - 1;
+            for (std::size_t i = 0; i < rows; ++i) {
+                for (std::size_t j = 0; j < columns; ++j) {
+                    Pending pending;
+                    pending.job.label = head + flop.clock + " fall to " + flop.output + (value ? " rise" : " fall")
+                                        + ", slew " + number(corner.slews[i]) + " ns, load "
+                                        + number(corner.loads[j]) + " pF" + retained_text(spec, state);
+                    pending.job.folder = folder + "/" + flop.clock + "_" + flop.output
+                                         + (value ? "_rise_r" : "_fall_r") + std::to_string(state) + "_"
+                                         + std::to_string(i) + "_" + std::to_string(j);
+                    pending.job.deck = clock_arc_deck(library, corner, netlist, spec, value, corner.slews[i],
+                                                      corner.loads[j], state);
+                    pending.job.measures = clock_arc_measures();
+                    const std::string label = pending.job.label;
+                    pending.apply = [grids, value, slot, i, j, &corner, label](const Outcome& outcome,
+                                                                              const std::vector<Outcome>&) {
+                        (*grids)[value][slot].grid[i][j] = clock_arc_point(outcome.values, corner, value, label);
+                    };
+                    work.push_back(pending);
+                }
+            }
+        }
+    }
+    Pending slowest_state;
+    slowest_state.apply = [target, arc_slot, grids](const Outcome&, const std::vector<Outcome>&) {
+        ArcResult& result = target->arcs[arc_slot];
+        result.rise = slowest(grids->at(true));
+        result.fall = slowest(grids->at(false));
+    };
+    work.push_back(slowest_state);
+
+    // capacitance of every input
+    std::vector<std::string> inputs = {flop.clock, flop.data};
+    for (const auto& [pin, high] : flop.held)
+        inputs.push_back(pin);
+    for (const auto& pin : inputs) {
+        Pending pending;
+        pending.job.label = head + pin + " capacitance";
+        pending.job.folder = folder + "/capacitance_" + pin;
+        pending.job.deck = flop_capacitance_deck(library, corner, netlist, spec, pin);
+        pending.job.measures = switch_capacitance_measures();
+        const std::string label = pending.job.label;
+        pending.apply = [target, pin, &corner, label](const Outcome& outcome, const std::vector<Outcome>&) {
+            target->capacitance[pin] = switch_capacitance(outcome.values, corner, label);
+        };
+        work.push_back(pending);
+    }
+
+    // leakage of the clock and data states, the stored bit equal to the data, the mean of the retained states
+    for (const bool clock_high : {false, true}) {
+        for (const bool data_high : {false, true}) {
+            const std::string when = when_text(flop_inputs(spec, clock_high, data_high));
+            const std::size_t slot = cell.leakage.size();
+            cell.leakage.push_back({when, 0});
+            for (const bool state : retained) {
+                Pending pending;
+                pending.job.label = head + "leakage " + when + retained_text(spec, state);
+                pending.job.folder = folder + "/leakage_" + std::to_string(clock_high) + std::to_string(data_high)
+                                     + "_r" + std::to_string(state);
+                pending.job.deck = flop_leakage_deck(corner, netlist, spec, clock_high, data_high, state);
+                pending.job.measures = flop_leakage_measures(spec, clock_high, data_high);
+                const std::string label = pending.job.label;
+                const double share = 1.0 / static_cast<double>(retained.size());
+                pending.apply = [target, slot, data_high, state, share, &corner, label](const Outcome& outcome,
+                                                                                       const std::vector<Outcome>&) {
+                    target->leakage[slot].power +=
+                        share * flop_leakage(outcome.values, corner, target->spec, data_high, state, label);
+                };
+                work.push_back(pending);
+            }
+        }
+    }
 }
 
 } // namespace
@@ -151,6 +404,11 @@ std::vector<CornerResult> characterise(const Library& library, const Settings& s
                     target->capacitance[pin] = switch_capacitance(outcome.values, corner, label);
                 };
                 work.push_back(pending);
+                continue;
+            }
+
+            if (spec.role == "flipflop") {
+                flop_work(library, corner, cell, netlist, folder, work);
                 continue;
             }
 
@@ -316,6 +574,8 @@ std::vector<CornerResult> characterise(const Library& library, const Settings& s
             continue;
         job_of[k] = jobs.size();
         jobs.push_back(work[k].job);
+        if (work[k].after != SIZE_MAX)
+            jobs.back().after = job_of[work[k].after];
     }
     const std::vector<Outcome> outcomes = run_jobs(jobs, settings.run);
 

@@ -15,8 +15,34 @@ struct ArcResult {
     std::string input;
     std::string output;
     Sense sense = Sense::negative;
+    std::string timing_type = "combinational";
     Grid rise; // output rising
     Grid fall;
+};
+
+// constraint tables of a flip-flop, in ns
+struct ConstraintTables {
+    std::vector<double> slews; // of the data pin along the rows and of the clock along the columns
+    // rise and fall name the data pin's edge
+    std::vector<std::vector<double>> setup_rise;
+    std::vector<std::vector<double>> setup_fall;
+    std::vector<std::vector<double>> hold_rise;
+    std::vector<std::vector<double>> hold_fall;
+    std::vector<double> pulse_high; // by clock slew
+    std::vector<double> pulse_low;
+};
+
+struct SearchRecord {
+    std::string kind;
+    bool value = false;
+    bool retained = true;
+    double data_slew = 0;
+    double clock_slew = 0;
+    double low = 0; // bracket, ns
+    double high = 0;
+    int steps = 0;
+    double result = 0;
+    double reference_delay = 0; // ns
 };
 
 struct PinCapacitance {
@@ -42,6 +68,8 @@ struct CellResult {
     std::map<std::string, PinCapacitance> capacitance;
     std::vector<Leakage> leakage;
     std::vector<Threshold> thresholds;
+    ConstraintTables constraints; // role flipflop only
+    std::vector<SearchRecord> searches;
 };
 
 struct CornerResult {

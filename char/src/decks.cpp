@@ -9,8 +9,6 @@
 
 namespace zarth::charlib {
 
-namespace {
-
 std::string lower(std::string text)
 {
     for (auto& c : text)
@@ -69,6 +67,8 @@ std::vector<std::string> leakage_names(const std::map<std::string, bool>& levels
             names.push_back("p_vin_" + lower(pin));
     return names;
 }
+
+namespace {
 
 std::string leakage_text(const Corner& corner, const std::string& netlist, const std::string& title,
                          const std::string& cell, const std::vector<std::string>& ports,
@@ -277,7 +277,8 @@ std::string switch_capacitance_deck(const Library& library, const Corner& corner
 std::string bisection_control(const Bisection& search)
 {
     auto trial = [&](const std::string& value, const std::string& result) {
-        std::string text = "alterparam " + search.param + " = " + value + "\nreset\n" + search.analysis + "\n";
+        std::string text = "set searched = " + value + "\nalterparam " + search.param + " = " + value + "\nreset\n"
+                           + search.analysis + "\n";
         for (const auto& line : search.predicate)
             text += line + "\n";
         text += "set " + result + " = \"$&okv\"\n";
@@ -285,6 +286,8 @@ std::string bisection_control(const Bisection& search)
     };
 
     std::ostringstream control;
+    for (const auto& line : search.prelude)
+        control << line << "\n";
     control << "set low = " << number(search.low) << "\n";
     control << "set high = " << number(search.high) << "\n";
     control << trial("$low", "ok_low");

@@ -28,6 +28,7 @@ struct Bisection {
     int steps = 12;
     std::string analysis = "op";
     std::vector<std::string> predicate; // control lines that set the vector okv to 0 or 1
+    std::vector<std::string> prelude;   // control lines run once before the search
 };
 
 struct BisectionResult {
@@ -82,5 +83,17 @@ std::string threshold_deck(const Library& library, const Corner& corner, const s
                            const std::map<std::string, bool>& side);
 
 std::string supply_of(const std::string& type, const Corner& corner);
+
+// deck pieces shared by the cell kinds
+std::string lower(std::string text);
+std::string dut_line(const std::string& cell, const std::vector<std::string>& ports);
+bool is_power(const std::string& type);
+std::string level(bool high, const Corner& corner);
+std::map<std::string, bool> pg_levels(const std::map<std::string, std::string>& pg_pins);
+std::string rail_sources(const Corner& corner, const std::map<std::string, bool>& levels);
+std::string supplies(const Corner& corner, const std::map<std::string, std::string>& pg_pins);
+// power from every source at a supply level, inputs included
+std::vector<std::string> leakage_names(const std::map<std::string, bool>& levels,
+                                       const std::map<std::string, bool>& inputs);
 
 } // namespace zarth::charlib

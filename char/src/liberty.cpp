@@ -1,5 +1,6 @@
 #include "liberty.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <numeric>
 #include <sstream>
@@ -44,6 +45,116 @@ std::string power_pin(const CellSpec& cell, bool power)
         if (type == (power ? "primary_power" : "primary_ground"))
             return pin;
     return "";
+}
+
+std::string values_row(const std::vector<double>& row)
+{
+    return "\"" + joined(row) + "\"";
+}
+
+void constraint_table(std::ostringstream& out, const std::string& name, const std::string& templ,
+                      const std::vector<double>& slews, const std::vector<std::vector<double>>& table)
+{
+    const std::string indent = "          ";
+    out << "        " << name << " (" << templ << ") {\n";
+    out << indent << "index_1 (\"" << joined(slews) << "\");\n";
+    out << indent << "index_2 (\"" << joined(slews) << "\");\n";
+    out << indent << "values ( \\\n";
+    for (std::size_t i = 0; i < table.size(); ++i)
+        out << indent << "  " << values_row(table[i]) << (i + 1 < table.size() ? ", \\" : " \\") << "\n";
+    out << indent << ");\n";
+    out << "        }\n";
+}
+
+void pulse_table(std::ostringstream& out, const std::string& name, const std::string& templ,
+                 const std::vector<double>& slews, const std::vector<double>& widths)
+{
+    out << "        " << name << " (" << templ << ") {\n";
+    out << "          index_1 (\"" << joined(slews) << "\");\n";
+    out << "          values ( " << values_row(widths) << " );\n";
+    out << "        }\n";
+}
+
+std::string constraint_template(std::size_t count)
+{
+    return "constraint_" + std::to_string(count) + "x" + std::to_string(count);
+}
+
+std::string pulse_template(std::size_t count)
+{
+    return "pulse_" + std::to_string(count);
+}
+
+void signal_pin_head(std::ostringstream& out, const std::string& pin, const std::string& direction,
+                     const FlopSpec& flop)
+{
+    out << "    pin (" << pin << ") {\n";
+    out << "      direction : " << direction << ";\n";
+    if (pin == flop.clock)
+        out << "      clock : true;\n";
+    out << "      related_power_pin : " << flop.related.at(pin).first << ";\n";
+    out << "      related_ground_pin : " << flop.related.at(pin).second << ";\n";
+}
+
+void flop_pins(std::ostringstream& out, const Corner& corner, const CellResult& cell)
+{
+    const FlopSpec& flop = cell.spec.flop;
+    const ConstraintTables& tables = cell.constraints;
+    const std::string constraint = constraint_template(tables.slews.size());
+    const std::string pulse = pulse_template(tables.slews.size());
+
+    out << "    ff (IQ, IQN) {\n";
+    out << "      clocked_on : \"!" << flop.clock << "\";\n";
+    out << "      next_state : \"" << flop.data << "\";\n";
+    out << "    }\n";
+
+    std::vector<std::string> inputs = {flop.clock, flop.data};
+    for (const auto& [pin, level] : flop.held)
+        inputs.push_back(pin);
+    for (const auto& pin : inputs) {
+        const PinCapacitance& cap = cell.capacitance.at(pin);
+        signal_pin_head(out, pin, "input", flop);
+        out << "      capacitance : " << number((cap.rise + cap.fall) / 2) << ";\n";
+        out << "      rise_capacitance : " << number(cap.rise) << ";\n";
+        out << "      fall_capacitance : " << number(cap.fall) << ";\n";
+        out << "      max_transition : " << number(corner.slews.back()) << ";\n";
+        if (pin == flop.clock) {
+            out << "      timing () {\n";
+            out << "        related_pin : \"" << flop.clock << "\";\n";
+            out << "        timing_type : min_pulse_width;\n";
+            pulse_table(out, "rise_constraint", pulse, tables.slews, tables.pulse_high);
+            pulse_table(out, "fall_constraint", pulse, tables.slews, tables.pulse_low);
+            out << "      }\n";
+        }
+        if (pin == flop.data) {
+            for (const bool setup : {true, false}) {
+                out << "      timing () {\n";
+                out << "        related_pin : \"" << flop.clock << "\";\n";
+                out << "        timing_type : " << (setup ? "setup_falling" : "hold_falling") << ";\n";
+                constraint_table(out, "rise_constraint", constraint, tables.slews,
+                                 setup ? tables.setup_rise : tables.hold_rise);
+                constraint_table(out, "fall_constraint", constraint, tables.slews,
+                                 setup ? tables.setup_fall : tables.hold_fall);
+                out << "      }\n";
+            }
+        }
+        out << "    }\n";
+    }
+
+    signal_pin_head(out, flop.output, "output", flop);
+    out << "      function : \"IQ\";\n";
+    out << "      max_capacitance : " << number(corner.loads.back()) << ";\n";
+    for (const auto& arc : cell.arcs) {
+        out << "      timing () {\n";
+        out << "        related_pin : \"" << arc.input << "\";\n";
+        out << "        timing_type : " << arc.timing_type << ";\n";
+        table(out, "        ", "cell_rise", "delay_7x7", corner, arc.rise, &Point::delay);
+        table(out, "        ", "rise_transition", "delay_7x7", corner, arc.rise, &Point::slew);
+        table(out, "        ", "cell_fall", "delay_7x7", corner, arc.fall, &Point::delay);
+        table(out, "        ", "fall_transition", "delay_7x7", corner, arc.fall, &Point::slew);
+        out << "      }\n";
+    }
+    out << "    }\n";
 }
 
 } // namespace
@@ -109,6 +220,23 @@ std::string liberty_text(const Library& library, const CornerResult& result)
     out << "    index_1 (\"" << joined(corner.slews) << "\");\n";
     out << "    index_2 (\"" << joined(corner.loads) << "\");\n";
     out << "  }\n";
+    const bool flops = std::any_of(result.cells.begin(), result.cells.end(),
+                                   [](const CellResult& cell) { return cell.spec.role == "flipflop"; });
+    if (flops) {
+        std::vector<double> slews;
+        for (const auto index : library.constraint_slews)
+            slews.push_back(corner.slews[index]);
+        out << "  lu_table_template (" << constraint_template(slews.size()) << ") {\n";
+        out << "    variable_1 : constrained_pin_transition;\n";
+        out << "    variable_2 : related_pin_transition;\n";
+        out << "    index_1 (\"" << joined(slews) << "\");\n";
+        out << "    index_2 (\"" << joined(slews) << "\");\n";
+        out << "  }\n";
+        out << "  lu_table_template (" << pulse_template(slews.size()) << ") {\n";
+        out << "    variable_1 : related_pin_transition;\n";
+        out << "    index_1 (\"" << joined(slews) << "\");\n";
+        out << "  }\n";
+    }
 
     for (const auto& cell : result.cells) {
         const CellSpec& spec = cell.spec;
@@ -155,6 +283,11 @@ std::string liberty_text(const Library& library, const CornerResult& result)
                 }
             }
             out << "    }\n";
+        }
+        if (spec.role == "flipflop") {
+            flop_pins(out, corner, cell);
+            out << "  }\n";
+            continue;
         }
 
         const std::string power = power_pin(spec, true);

@@ -23,9 +23,11 @@ int usage()
     return 2;
 }
 
-void extract(const std::string& config, const Library& library)
+// the netlists go where the runs read them, and the logs into the output folder
+void extract(const std::string& config, const Library& library, const Settings& settings)
 {
-    std::string command = "signoff extract " + config;
+    std::string command = "signoff extract " + config + " --to " + settings.extracted + " --out " + settings.out
+                          + "/char/extract";
     for (const auto& cell : library.cells)
         command += " " + cell.name;
     if (std::system(command.c_str()) != 0)
@@ -108,7 +110,7 @@ int main(int argc, char** argv)
         for (auto& cell : library.cells)
             cell.area = read_lef_area(lef, cell.name);
         if (run_extract)
-            extract(config, library);
+            extract(config, library, settings);
 
         const auto results = characterise(library, settings);
 
@@ -144,6 +146,17 @@ int main(int argc, char** argv)
                 for (const auto& found : cell.thresholds)
                     thresholds << result.corner.name << "," << cell.spec.name << "," << found.input << ","
                                << found.output << "," << found.when << "," << found.volts << "\n";
+        std::ofstream searches(settings.out + "/char/constraints.csv");
+        searches << "corner,cell,kind,stored,retained,data_slew_ns,clock_slew_ns,low_ns,high_ns,steps,result_ns,"
+                    "reference_delay_ns\n";
+        for (const auto& result : results)
+            for (const auto& cell : result.cells)
+                for (const auto& found : cell.searches)
+                    searches << result.corner.name << "," << cell.spec.name << "," << found.kind << ","
+                             << found.value << "," << found.retained << "," << found.data_slew << ","
+                             << found.clock_slew << "," << found.low
+                             << "," << found.high << "," << found.steps << "," << found.result << ","
+                             << found.reference_delay << "\n";
         std::ofstream switches(settings.out + "/char/switches.csv");
         switches << "corner,cell,pin,rise_capacitance_pf,fall_capacitance_pf,off_leakage_pw,on_leakage_pw\n";
         for (const auto& result : results)

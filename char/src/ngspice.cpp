@@ -93,23 +93,55 @@ Outcome read_log(const std::string& log, int status, const std::vector<std::stri
 std::vector<Outcome> run_jobs(const std::vector<Job>& jobs, const RunOptions& options)
 {
     using Clock = std::chrono::steady_clock;
+    constexpr std::size_t none = static_cast<std::size_t>(-1);
+    for (std::size_t k = 0; k < jobs.size(); ++k)
+        if (jobs[k].after != none && (jobs[k].after >= k || !jobs[k].prepare))
+            throw CharError(jobs[k].label + ": a job can wait only for an earlier one, and needs a prepare step");
+
     std::vector<Outcome> outcomes(jobs.size());
+    std::vector<bool> started(jobs.size(), false);
+    std::vector<bool> finished(jobs.size(), false);
     std::map<pid_t, std::pair<std::size_t, Clock::time_point>> running;
     const std::string init = spiceinit_text();
     std::string program = options.ngspice;
     if (program.find('/') != std::string::npos)
         program = fs::absolute(program).string();
-    std::size_t next = 0;
+    std::size_t first_waiting = 0;
     bool failed = false;
 
+    // the first job that can start, in job order
+    auto ready = [&]() -> std::size_t {
+        while (first_waiting < jobs.size() && started[first_waiting])
+            ++first_waiting;
+        for (std::size_t k = first_waiting; k < jobs.size(); ++k)
+            if (!started[k] && (jobs[k].after == none || finished[jobs[k].after]))
+                return k;
+        return none;
+    };
+
     // after a failure no run is started, and the ones under way finish
-    while ((next < jobs.size() && !failed) || !running.empty()) {
-        while (next < jobs.size() && !failed && static_cast<int>(running.size()) < std::max(1, options.workers)) {
-            const Job& job = jobs[next];
+    while (!failed || !running.empty()) {
+        while (!failed && static_cast<int>(running.size()) < std::max(1, options.workers)) {
+            const std::size_t index = ready();
+            if (index == none)
+                break;
+            const Job& job = jobs[index];
+            started[index] = true;
+            std::string deck = job.deck;
+            if (job.after != none) {
+                try {
+                    deck = job.prepare(outcomes[job.after]);
+                } catch (const CharError& error) {
+                    outcomes[index].error = error.what();
+                    finished[index] = true;
+                    failed = true;
+                    break;
+                }
+            }
             fs::remove_all(job.folder);
             fs::create_directories(job.folder);
             std::ofstream(job.folder + "/.spiceinit") << init;
-            std::ofstream(job.folder + "/run.sp") << job.deck;
+            std::ofstream(job.folder + "/run.sp") << deck;
 
             const pid_t pid = fork();
             if (pid < 0)
@@ -125,9 +157,10 @@ std::vector<Outcome> run_jobs(const std::vector<Job>& jobs, const RunOptions& op
                 execlp(program.c_str(), program.c_str(), "-b", "run.sp", static_cast<char*>(nullptr));
                 _exit(127);
             }
-            running[pid] = {next, Clock::now()};
-            ++next;
+            running[pid] = {index, Clock::now()};
         }
+        if (running.empty())
+            break;
 
         int status = 0;
         const pid_t done = waitpid(-1, &status, 0);
@@ -141,9 +174,18 @@ std::vector<Outcome> run_jobs(const std::vector<Job>& jobs, const RunOptions& op
         Outcome outcome = read_log(jobs[index].folder + "/run.log", status, jobs[index].measures);
         if (WIFEXITED(status) && WEXITSTATUS(status) == 127)
             outcome = {false, "ngspice could not be started as '" + options.ngspice + "'", {}, 0};
+        if (outcome.ok && jobs[index].verify) {
+            try {
+                jobs[index].verify(outcome);
+            } catch (const CharError& error) {
+                outcome.ok = false;
+                outcome.error = error.what();
+            }
+        }
         outcome.seconds = std::chrono::duration<double>(Clock::now() - start).count();
         failed = failed || !outcome.ok;
         outcomes[index] = outcome;
+        finished[index] = true;
     }
     return outcomes;
 }

@@ -111,6 +111,167 @@ SwitchSpec read_switch(const json& entry, const CellSpec& cell, const std::strin
     return spec;
 }
 
+bool is_power_type(const std::string& type)
+{
+    return type == "primary_power" || type == "backup_power";
+}
+
+bool is_ground_type(const std::string& type)
+{
+    return type == "primary_ground" || type == "backup_ground";
+}
+
+bool level_of(const json& value, const std::string& where)
+{
+    if (!value.is_number_integer() || (value.get<int>() != 0 && value.get<int>() != 1))
+        throw CharError(where + " must be 0 or 1, not " + value.dump());
+    return value.get<int>() == 1;
+}
+
+double number_of(const json& entry, const std::string& key, const std::string& where)
+{
+    if (!entry.contains(key))
+        throw CharError(where + ": " + key + " is missing");
+    if (!entry.at(key).is_number())
+        throw CharError(where + ": " + key + " must be a number, not " + entry.at(key).dump());
+    return entry.at(key).get<double>();
+}
+
+Bracket bracket_of(const json& brackets, const std::string& key, const std::string& where)
+{
+    const std::string in = where + ": brackets: " + key;
+    if (!brackets.contains(key))
+        throw CharError(in + " is missing");
+    const json& value = brackets.at(key);
+    if (!value.is_array() || value.size() != 2 || !value[0].is_number() || !value[1].is_number())
+        throw CharError(in + " must be two numbers in ns, not " + value.dump());
+    Bracket bracket{value[0].get<double>(), value[1].get<double>()};
+    if (!(bracket.low < bracket.high))
+        throw CharError(in + " must rise, not " + value.dump());
+    return bracket;
+}
+
+FlopSpec read_flop(const json& entry, const CellSpec& cell, const std::string& where)
+{
+    const std::set<std::string> keys = {"name",          "role",           "pg_pins",      "clock",
+                                        "data",          "output",         "held",         "related_pins",
+                                        "stored_nodes",  "dynamic_nodes",  "retained_nodes", "pushout",
+                                        "brackets",      "seed_margin"};
+    for (const auto& [key, value] : entry.items())
+        if (!keys.count(key))
+            throw CharError(where + ": unknown key " + key + " for role flipflop");
+
+    FlopSpec spec;
+    if (!entry.contains("clock") || !entry.at("clock").is_object())
+        throw CharError(where + ": clock is missing or is no object of pin and edge");
+    const json& clock = entry.at("clock");
+    for (const auto& [key, value] : clock.items())
+        if (key != "pin" && key != "edge")
+            throw CharError(where + ": clock: unknown key " + key);
+    spec.clock = pin_name(clock, "pin", where + ": clock");
+    if (pin_name(clock, "edge", where + ": clock") != "falling")
+        throw CharError(where + ": clock: edge must be falling, the only edge that is characterised, not "
+                        + clock.at("edge").dump());
+    spec.data = pin_name(entry, "data", where);
+    spec.output = pin_name(entry, "output", where);
+
+    std::vector<std::string> signals = {spec.clock, spec.data, spec.output};
+    if (entry.contains("held")) {
+        if (!entry.at("held").is_object())
+            throw CharError(where + ": held must be an object of pin and level, not " + entry.at("held").dump());
+        for (const auto& [pin, value] : entry.at("held").items()) {
+            spec.held[pin] = level_of(value, where + ": held: " + pin);
+            signals.push_back(pin);
+        }
+    }
+    std::set<std::string> distinct;
+    for (const auto& pin : signals) {
+        if (pin.empty())
+            throw CharError(where + ": a pin name is empty");
+        if (cell.pg_pins.count(pin))
+            throw CharError(where + ": " + pin + " is a pg pin");
+        if (!distinct.insert(pin).second)
+            throw CharError(where + ": " + pin + " is named twice");
+    }
+
+    // related supplies of every signal pin, and of nothing else
+    if (!entry.contains("related_pins") || !entry.at("related_pins").is_object())
+        throw CharError(where + ": related_pins is missing or is no object of pin and [power, ground]");
+    const json& related = entry.at("related_pins");
+    for (const auto& [pin, value] : related.items()) {
+        const std::string in = where + ": related_pins: " + pin;
+        if (!distinct.count(pin))
+            throw CharError(in + " is no signal pin of the cell");
+        if (!value.is_array() || value.size() != 2 || !value[0].is_string() || !value[1].is_string())
+            throw CharError(in + " must be [power, ground], not " + value.dump());
+        const std::string power = value[0].get<std::string>();
+        const std::string ground = value[1].get<std::string>();
+        if (!is_power_type(pg_type_of(cell, power)))
+            throw CharError(in + ": " + power + " is no power pg pin");
+        if (!is_ground_type(pg_type_of(cell, ground)))
+            throw CharError(in + ": " + ground + " is no ground pg pin");
+        spec.related[pin] = {power, ground};
+    }
+    for (const auto& pin : signals)
+        if (!spec.related.count(pin))
+            throw CharError(where + ": related_pins: " + pin + " is missing");
+
+    if (!entry.contains("stored_nodes") || !entry.at("stored_nodes").is_object() || entry.at("stored_nodes").empty())
+        throw CharError(where + ": stored_nodes is missing or is no object of inner node and 0 or 1");
+    for (const auto& [node, value] : entry.at("stored_nodes").items()) {
+        if (node.empty() || node.find_first_of(" .(){}") != std::string::npos)
+            throw CharError(where + ": stored_nodes: '" + node + "' is no node name");
+        spec.stored_nodes[node] = level_of(value, where + ": stored_nodes: " + node);
+    }
+    if (entry.contains("dynamic_nodes")) {
+        if (!entry.at("dynamic_nodes").is_object())
+            throw CharError(where + ": dynamic_nodes must be an object of stored node and clock level, not "
+                            + entry.at("dynamic_nodes").dump());
+        for (const auto& [node, value] : entry.at("dynamic_nodes").items()) {
+            if (!spec.stored_nodes.count(node))
+                throw CharError(where + ": dynamic_nodes: " + node + " is not in stored_nodes");
+            spec.dynamic_nodes[node] = level_of(value, where + ": dynamic_nodes: " + node);
+        }
+    }
+
+    if (entry.contains("retained_nodes")) {
+        const json& retained = entry.at("retained_nodes");
+        if (!retained.is_object() || retained.empty())
+            throw CharError(where + ": retained_nodes must be an object of inner node and 0 or 1, not " + retained.dump());
+        for (const auto& [node, value] : retained.items()) {
+            if (node.empty() || node.find_first_of(" .(){}") != std::string::npos)
+                throw CharError(where + ": retained_nodes: '" + node + "' is no node name");
+            if (spec.stored_nodes.count(node))
+                throw CharError(where + ": retained_nodes: " + node + " is a stored node too");
+            spec.retained_nodes[node] = level_of(value, where + ": retained_nodes: " + node);
+        }
+    }
+
+    spec.pushout = number_of(entry, "pushout", where);
+    if (!(spec.pushout > 0 && spec.pushout < 1))
+        throw CharError(where + ": pushout must lie between 0 and 1, not " + number(spec.pushout));
+    if (!entry.contains("brackets") || !entry.at("brackets").is_object())
+        throw CharError(where + ": brackets is missing or is no object of setup, hold and pulse");
+    for (const auto& [key, value] : entry.at("brackets").items())
+        if (key != "setup" && key != "hold" && key != "pulse")
+            throw CharError(where + ": brackets: unknown key " + key);
+    spec.setup = bracket_of(entry.at("brackets"), "setup", where);
+    spec.hold = bracket_of(entry.at("brackets"), "hold", where);
+    spec.pulse = bracket_of(entry.at("brackets"), "pulse", where);
+    if (!(spec.pulse.low > 0))
+        throw CharError(where + ": brackets: pulse must start above 0 ns");
+    spec.seed_margin = number_of(entry, "seed_margin", where);
+    if (!(spec.seed_margin > 0))
+        throw CharError(where + ": seed_margin must be positive");
+
+    std::map<std::string, int> kinds;
+    for (const auto& [pin, type] : cell.pg_pins)
+        ++kinds[type];
+    if (!kinds["primary_power"] || !kinds["primary_ground"])
+        throw CharError(where + ": a flip-flop needs a primary_power and a primary_ground pg pin");
+    return spec;
+}
+
 } // namespace
 
 std::string expand_env(const std::string& text)
@@ -225,6 +386,9 @@ Library read_library(const std::string& corners_json, const std::string& cells_j
         library.step_ps_min = corners.value("step_ps_min", library.step_ps_min);
         library.step_ps_max = corners.value("step_ps_max", library.step_ps_max);
         library.threshold_steps = cells.value("threshold_steps", library.threshold_steps);
+        library.seeded_steps = cells.value("seeded_steps", library.seeded_steps);
+        library.search_step_ps = corners.value("search_step_ps", library.search_step_ps);
+        library.constraint_slews = cells.value("constraint_slews", library.constraint_slews);
         const std::string index_cell = corners.at("index_cell").get<std::string>();
         for (const auto& entry : corners.at("corners")) {
             Corner corner;
@@ -259,7 +423,8 @@ Library read_library(const std::string& corners_json, const std::string& cells_j
                 throw CharError(cells_json + ": cell " + cell.name + " is listed twice");
             const std::string where = cells_json + ": cell " + cell.name;
             cell.role = entry.value("role", cell.role);
-            if (cell.role != "logic" && cell.role != "welltap" && cell.role != "filler" && cell.role != "switch")
+            if (cell.role != "logic" && cell.role != "welltap" && cell.role != "filler" && cell.role != "switch"
+                && cell.role != "flipflop")
                 throw CharError(where + ": unknown role " + cell.role);
             const bool is_switch = cell.role == "switch";
             for (const auto& [pin, type] : entry.at("pg_pins").items()) {
@@ -276,6 +441,11 @@ Library read_library(const std::string& corners_json, const std::string& cells_j
                     throw CharError(where + ": " + key + " is only for role switch");
             if (is_switch)
                 cell.power_switch = read_switch(entry, cell, where);
+            if (cell.role == "flipflop") {
+                cell.flop = read_flop(entry, cell, where);
+                library.cells.push_back(cell);
+                continue;
+            }
             cell.inputs = entry.value("inputs", std::vector<std::string>{});
             const json outputs = entry.value("outputs", json::object());
             for (const auto& [pin, function] : outputs.items()) {
@@ -305,6 +475,27 @@ Library read_library(const std::string& corners_json, const std::string& cells_j
     }
     if (library.corners.empty() || library.cells.empty())
         throw CharError(cells_json + ": no corner or no cell");
+
+    // constraint tables take a few of the corner's slews
+    const bool flops = std::any_of(library.cells.begin(), library.cells.end(),
+                                   [](const CellSpec& cell) { return cell.role == "flipflop"; });
+    if (flops) {
+        const auto& picked = library.constraint_slews;
+        if (picked.size() < 2)
+            throw CharError(cells_json + ": constraint_slews needs two indices or more for the flip-flops");
+        for (std::size_t k = 1; k < picked.size(); ++k)
+            if (!(picked[k] > picked[k - 1]))
+                throw CharError(cells_json + ": constraint_slews must rise");
+        for (const auto& corner : library.corners)
+            if (picked.back() >= corner.slews.size())
+                throw CharError(cells_json + ": constraint_slews index " + std::to_string(picked.back())
+                                + " is past the " + std::to_string(corner.slews.size()) + " slews of corner "
+                                + corner.name);
+        if (library.seeded_steps < 1 || library.threshold_steps < 1)
+            throw CharError(cells_json + ": threshold_steps and seeded_steps must be positive");
+        if (!(library.search_step_ps > 0))
+            throw CharError(corners_json + ": search_step_ps must be positive");
+    }
     return library;
 }
 

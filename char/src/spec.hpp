@@ -33,6 +33,24 @@ struct SwitchSpec {
     std::string switch_function; // condition under which the rail is off
 };
 
+// a flip-flop with one clock, one data pin and one output that follows the stored bit
+struct FlopSpec {
+    std::string clock;
+    std::string data;
+    std::string output;
+    std::map<std::string, bool> held;                                    // pins held at one level throughout
+    std::map<std::string, std::pair<std::string, std::string>> related; // signal pin: power and ground pg pin
+    std::map<std::string, bool> stored_nodes; // inner nodes at the stored bit (true) or at its complement
+    std::map<std::string, bool> dynamic_nodes; // stored nodes that only their charge holds at this clock level
+    // a latch that the held pins cut off from the data path, started in one state (true) or the other
+    std::map<std::string, bool> retained_nodes;
+    double pushout = 0.1;                     // growth of the clock to output delay that a constraint allows
+    Bracket setup;                            // hand brackets of the searches, ns
+    Bracket hold;
+    Bracket pulse;
+    double seed_margin = 0.05; // ns added to half the ramp change, around a neighbour's result
+};
+
 struct CellSpec {
     std::string name;
     std::string role = "logic";
@@ -44,6 +62,7 @@ struct CellSpec {
     bool threshold = false;
     Bracket threshold_bracket{0.25, 0.75};
     SwitchSpec power_switch; // role switch only
+    FlopSpec flop;           // role flipflop only
 };
 
 struct Library {
@@ -53,6 +72,9 @@ struct Library {
     double step_ps_min = 1;
     double step_ps_max = 20;
     int threshold_steps = 12;
+    int seeded_steps = 6;
+    double search_step_ps = 5;
+    std::vector<std::size_t> constraint_slews; // indices into each corner's slews
 };
 
 // index points of the kit's Liberty, first delay table of the named cell

@@ -12,7 +12,7 @@ Each cell is written as a stick file (cells/NAME.stick) and drawn by zarthgen, a
 | zarth_tap | row-end NWell and substrate tie | VDD, VSS | drawn, DRC and LVS clean, rail-leakage bench |
 | zarth_fill_1 | one-site filler | VDD, VSS | drawn, DRC and LVS clean, rail-leakage bench |
 | zarth_hdrsw_x4 | PMOS header from TVDD to the VDD rail, off while SLEEP is high | SLEEP, TVDD, VDD, VSS | drawn in an always-on island, DRC and LVS clean, switch_dc bench met at both corners |
-| zarth_rdff_1 | falling-edge D flip-flop with a balloon latch on TVDD and TVSS | D, CLK, SAVE, RESTORE, Q, TVDD, TVSS, VDD, VSS | drawn on two always-on islands, DRC and LVS clean, capture, critical charge and restore checked after extraction |
+| zarth_rdff_1 | falling-edge D flip-flop with a balloon latch on TVDD and TVSS | D, CLK, SAVE, RESTORE, Q, TVDD, TVSS, VDD, VSS | drawn on two always-on islands, DRC and LVS clean, capture, critical charge and restore checked after extraction, characterised at both corners with setup, hold and pulse widths |
 
 The cells of the plan that are not drawn yet, and every figure that is not met, are listed in signoff/pending.
 
@@ -20,7 +20,7 @@ The cells of the plan that are not drawn yet, and every figure that is not met, 
 
 On a fresh machine with Debian 13, the IHP SG13G2 kit under $PDK_ROOT and the tools below:
 
-    make library      # build/gds, build/lef, build/extracted, build/lib and build/verilog
+    make library      # build/venv, build/gds, build/lef, build/extracted, build/lib and build/verilog
     make test         # unit tests, GDS read-back, generator, characteriser and bench cases
 
 `make views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, where they are committed. `make block` places and routes the block shiftreg16 into build/block, where the sign-off's routed check reads it. `.ci/run` installs the Debian packages, builds from scratch with an empty HOME, runs both commands, builds the block and then runs the sign-off.
@@ -33,6 +33,8 @@ On a fresh machine with Debian 13, the IHP SG13G2 kit under $PDK_ROOT and the to
 | CMake, g++, Boost Graph, nlohmann-json, Catch2 | building zarthgen and zarthchar |
 | ngspice with the kit's OSDI models | characterisation and the benches |
 | OpenROAD | the routed block |
+| Icarus Verilog | the retention test of the zarth_rdff_1 model, and the sign-off's logic check |
+| liberty-parser 0.0.29 (PyPI) | the Liberty reader of char/specify.py and the tests, installed by `make` into build/venv |
 
 ## Sign-off
 
@@ -58,6 +60,7 @@ signoff/zarth.toml configures the library and includes the locked specification,
 | benches/header_study/ | the header study and the sizing search |
 | benches/rdff/ | capture, critical-charge, restore and strike checks of zarth_rdff_1 |
 | benches/retention/, benches/hold/, benches/sleep_cycle/ | the retention, hold and sleep-cycle benches of zarth_rdff_1 behind zarth_hdrsw_x4 |
+| benches/dynamic/ | the clock-high limit of zarth_rdff_1 |
 | benches/review/ | decks that checked the cases of the second review |
 | tests/cases/ | inputs that the tests use |
 | tests/faults/ | deliberate test bugs, planted by the sign-off's [[fault]] entries |

@@ -298,16 +298,7 @@ Point point_from(const std::map<std::string, double>& values, const Corner& corn
                  bool output_rises, double load, double leakage_watts, const std::string& where)
 {
     const double vdd = corner.vdd;
-    const double rail = output_rises ? vdd : 0;
-    if (std::abs(values.at("v_end") - rail) > 0.05 * vdd)
-        throw CharError(where + ": the output ends at " + number(values.at("v_end")) + " V, not at " + number(rail)
-                        + " V");
-
-    Point point;
-    point.delay = (values.at("t_out") - values.at("t_in")) * 1e9;
-    point.slew = (values.at("t_second") - values.at("t_first")) * 1e9;
-    if (!(point.slew > 0))
-        throw CharError(where + ": the output slew is not positive");
+    Point point = edge_point(values, corner, output_rises, where);
 
     double supplied = 0;
     for (const auto& [name, value] : values)

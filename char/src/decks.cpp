@@ -68,6 +68,32 @@ std::vector<std::string> leakage_names(const std::map<std::string, bool>& levels
     return names;
 }
 
+std::string leakage_control(const std::vector<std::string>& names, const Corner& corner)
+{
+    std::ostringstream deck;
+    deck << ".control\nop\n";
+    for (const auto& name : names)
+        deck << "let " << name << " = -i(" << name.substr(2) << ") * " << number(corner.vdd) << "\n";
+    for (const auto& name : names)
+        deck << "echo \"zc " << name << " $&" << name << "\"\n";
+    return deck.str();
+}
+
+Point edge_point(const std::map<std::string, double>& values, const Corner& corner, bool output_rises,
+                const std::string& where)
+{
+    const double rail = output_rises ? corner.vdd : 0;
+    if (std::abs(values.at("v_end") - rail) > 0.05 * corner.vdd)
+        throw CharError(where + ": the output ends at " + number(values.at("v_end")) + " V, not at " + number(rail)
+                        + " V");
+    Point point;
+    point.delay = (values.at("t_out") - values.at("t_in")) * 1e9;
+    point.slew = (values.at("t_second") - values.at("t_first")) * 1e9;
+    if (!(point.slew > 0))
+        throw CharError(where + ": the output slew is not positive");
+    return point;
+}
+
 namespace {
 
 std::string leakage_text(const Corner& corner, const std::string& netlist, const std::string& title,
@@ -83,12 +109,7 @@ std::string leakage_text(const Corner& corner, const std::string& netlist, const
     deck << dut_line(cell, ports);
 
     // power from every source at a supply level, inputs included, in W
-    const auto names = leakage_names(levels, inputs);
-    deck << ".control\nop\n";
-    for (const auto& name : names)
-        deck << "let " << name << " = -i(" << name.substr(2) << ") * " << number(corner.vdd) << "\n";
-    for (const auto& name : names)
-        deck << "echo \"zc " << name << " $&" << name << "\"\n";
+    deck << leakage_control(leakage_names(levels, inputs), corner);
     deck << ".endc\n.end\n";
     return deck.str();
 }

@@ -1,6 +1,7 @@
 #pragma once
 
 #include "spec.hpp"
+#include "table.hpp"
 
 #include <map>
 #include <string>
@@ -95,5 +96,11 @@ std::string supplies(const Corner& corner, const std::map<std::string, std::stri
 // power from every source at a supply level, inputs included
 std::vector<std::string> leakage_names(const std::map<std::string, bool>& levels,
                                        const std::map<std::string, bool>& inputs);
+// an operating point that prints each of those powers, in W
+std::string leakage_control(const std::vector<std::string>& names, const Corner& corner);
+
+// delay and slew of an output edge that must end at its rail
+Point edge_point(const std::map<std::string, double>& values, const Corner& corner, bool output_rises,
+                const std::string& where);
 
 } // namespace zarth::charlib

@@ -299,17 +299,9 @@ std::vector<std::string> clock_arc_measures()
 Point clock_arc_point(const std::map<std::string, double>& values, const Corner& corner, bool value,
                       const std::string& where)
 {
-    const double rail = value ? corner.vdd : 0;
-    if (std::abs(values.at("v_end") - rail) > 0.05 * corner.vdd)
-        throw CharError(where + ": the output ends at " + number(values.at("v_end")) + " V, not at " + number(rail)
-                        + " V");
-    Point point;
-    point.delay = (values.at("t_out") - values.at("t_in")) * 1e9;
-    point.slew = (values.at("t_second") - values.at("t_first")) * 1e9;
+    const Point point = edge_point(values, corner, value, where);
     if (!(point.delay > 0))
         throw CharError(where + ": the output crosses half the supply before the clock does");
-    if (!(point.slew > 0))
-        throw CharError(where + ": the output slew is not positive");
     return point;
 }
 
@@ -531,12 +523,7 @@ std::string flop_leakage_deck(const Corner& corner, const std::string& netlist, 
     deck << ".nodeset v(" << lower(flop.output) << ")=" << level(data_high, corner) << "\n";
     deck << retained_lines(cell, corner, retained, ".nodeset");
 
-    const auto names = leakage_names(levels, inputs);
-    deck << ".control\nop\n";
-    for (const auto& name : names)
-        deck << "let " << name << " = -i(" << name.substr(2) << ") * " << number(corner.vdd) << "\n";
-    for (const auto& name : names)
-        deck << "echo \"zc " << name << " $&" << name << "\"\n";
+    deck << leakage_control(leakage_names(levels, inputs), corner);
     for (const auto& [node, follows] : flop.stored_nodes)
         deck << "echo \"zc n_" << node << " $&v(xdut." << node << ")\"\n";
     for (const auto& [node, high] : flop.retained_nodes)

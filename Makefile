@@ -22,13 +22,23 @@ tools: $(VPYTHON)
 	cmake -S . -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release -DZARTH_PYTHON=$(abspath $(VPYTHON))
 	cmake --build $(TOOLS) -j $(JOBS)
 
+# the stamps are made in a second make, once the tools are built, so that make test after make library
+# draws and characterises again only what changed
 cells: tools
+	$(MAKE) $(BUILD)/cells.stamp
+
+$(BUILD)/cells.stamp: $(STICKS) tech/template.json rules/hardening.json $(TOOLS)/zarthgen
 	$(TOOLS)/zarthgen --template tech/template.json --hardening rules/hardening.json --out $(BUILD) $(STICKS)
+	touch $@
 
 # extracts the cells with signoff extract, then characterises both corners
 liberty: cells
+	$(MAKE) $(BUILD)/liberty.stamp
+
+$(BUILD)/liberty.stamp: $(BUILD)/cells.stamp char/cells.json char/corners.json signoff/zarth.toml $(TOOLS)/zarthchar
 	$(TOOLS)/zarthchar --corners char/corners.json --cells char/cells.json --lef $(BUILD)/lef/zarth.lef \
 	    --config signoff/zarth.toml --extracted $(BUILD)/extracted --out $(BUILD) --jobs $(JOBS)
+	touch $@
 
 # specify delays come from the committed typical Liberty
 verilog: $(VPYTHON)

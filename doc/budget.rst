@@ -11,27 +11,27 @@ Each figure is the time that ``.ci/run`` printed on a clean clone of main, with 
 .. list-table::
    :header-rows: 1
 
-   * - Cores
+   * - Commit
+     - Cores
      - Time
      - Limit
-     - Contents
-   * - 2
-     - 112 s
+   * - 4e47161
+     - 2
+     - 2909 s
      - 60 min
-     - Debian packages present, zarthgen and zarthchar build, characterisation of both corners (206 ngspice runs), the eleven tests, the sign-off of zarth_inv_1, zarth_tap and zarth_fill_1
-   * - 8
-     - 42 s
+   * - 4e47161
+     - 8
+     - 1488 s
      - 30 min
-     - the same
 
-These are the runs of commit 285037f. Both ended green with SIGNOFF OPEN, whose open items (routed and spec) all stand in signoff/pending.
+Both runs build zarthgen and zarthchar, draw and extract the five cells, characterise both corners (820 ngspice runs), run the 22 tests, place and route shiftreg16 and run the whole sign-off, which ended SIGNOFF OPEN with its open items (arcs and spec) in signoff/pending.
 
-In the two-core log the sign-off took 17 s (abutment, its last check, ended at 17 s) and the tests 11 s; the rest is the Debian check, the build of zarthgen and zarthchar, the layouts, the extraction and the characterisation. The routed check and most specification rows end at once while their blocks and benches are missing, so the times grow as they arrive.
+In the two-core run of ae99006, which took 3751 s, the characterisation took 13 to 14 minutes and ran twice, because ``make test`` made the library again. The drawn cells and the Liberty are now stamp files of the Makefile, so that the second ``make library`` does nothing. The tests took 1218 s in that run and 1194 s in the two-core run of 4e47161, close to half of the sum of their single times (2395 s in ae99006), with rdff_checks (925 s) and retention_checks (869 s) the longest. With eight cores the tests took 631 s, which the longest single test bounds. On two cores the sign-off took about nine minutes, of which the arcs and spec checks of zarth_rdff_1 and the four faults are the most.
 
 Simulation runs
 ---------------
 
-A full characterisation (``make liberty``) starts 206 ngspice processes, 103 at each corner. Each corner holds 98 grid points of zarth_inv_1 (two input edges by seven slews by seven loads), two leakage states, one switching-threshold search of 14 operating points in one process, and one leakage run each for zarth_tap and zarth_fill_1.
+Without zarth_rdff_1 a characterisation (``make liberty``) starts 212 ngspice processes, 106 at each corner. Each corner holds 98 grid points of zarth_inv_1 (two input edges by seven slews by seven loads), two leakage states, one switching-threshold search of 14 operating points in one process, one leakage run each for zarth_tap and zarth_fill_1, and the capacitance run and two leakage runs of zarth_hdrsw_x4. The table below was measured before zarth_hdrsw_x4 was added.
 
 .. list-table::
    :header-rows: 1
@@ -83,4 +83,4 @@ zarth_rdff_1 adds 304 ngspice processes at each corner, so that ``make liberty``
 
 The times are the sums of the single runs in ``build/charwork/onecore/char/runs.csv``, written by ``taskset -c 2 build/cmake/zarthchar --corners char/corners.json --cells CELLS --lef build/lef/zarth.lef --no-extract --extracted build/extracted --out build/charwork/onecore --jobs 1``, where CELLS was ``char/cells.json`` with zarth_rdff_1 alone. The command took 29 min 40 s, and its Liberty of zarth_rdff_1 equals the one that ``make views`` wrote with two workers. The slowest single runs were the hold searches at a D slew of 2.5074 ns (10.3 s at tt, 12.8 s at ss), whose runs last longest because the slow data ramp pushes the storing edge late. Other work ran on the machine at the same time, a second characterisation on core 3 among it.
 
-``taskset -c 2,3 make views JOBS=2`` took 15 min 43 s, which is the whole of ``make library`` (the build, zarthgen, the extraction and the characterisation of all five cells at both corners, and the specify blocks) and the copies into ``lef/``, ``lib/`` and ``verilog/``. ``make library`` itself was not timed, because it shares ``build/`` with other work. ``.ci/run`` was not run with zarth_rdff_1 characterised.
+``taskset -c 2,3 make views JOBS=2`` took 15 min 43 s, which is the whole of ``make library`` (the build, zarthgen, the extraction and the characterisation of all five cells at both corners, and the specify blocks) and the copies into ``lef/``, ``lib/`` and ``verilog/``. ``make library`` itself was not timed, because it shares ``build/`` with other work. The CI times above include this characterisation.

@@ -128,7 +128,7 @@ SAVE and RESTORE are held low in normal operation, and Liberty and the logic che
 Clock-high limit
 ----------------
 
-B is held only by its charge while CLK is high, so the high phase of the clock has an upper limit, which Liberty cannot express. The bench ``dynamic_rdff_1`` (``benches/dynamic/dynamic_rdff_1.sp``) stores 0 in one instance and 1 in another, raises CLK, moves D to the other bit, so that T2 leaks that level into B, and lowers CLK again after a trial time. Q must stay within 10 percent of its rail while CLK is high and take the new bit after the fall. The time is bisected in decades, 16 steps from 1 ns to 100 ms, for each bit, and the shorter of the two is clk_high_max_ns. It has a stretch row of at least 500 ns.
+B is held only by its charge while CLK is high, so the high phase of the clock has an upper limit, which Liberty cannot express. The bench ``dynamic_rdff_1`` (``benches/dynamic/dynamic_rdff_1.sp``) stores 0 in one instance and 1 in another, raises CLK, moves D to the other bit, so that T2 leaks that level into B, and lowers CLK again after a trial time. Q must stay within 10 percent of its rail while CLK is high and take the new bit after the fall. For each bit the time is bisected on a log scale between 1 ns and 100 ms, with 14 halvings after both ends are tried, and the shorter of the two bits is clk_high_max_ns. It has a stretch row of at least 500 ns.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ B is held only by its charge while CLK is high, so the high phase of the clock h
      - 22.6 us
      - 22633
 
-The figures are those of ``signoff run signoff/zarth.toml`` on the extracted cell. The test ``dynamic_bench`` repeats the ss figure of each bit with a single transient whose clock never falls (within 0.1 percent), and checks that the figure is the shorter bit when a 1 Gohm resistor from B to ground makes storing 0 the shorter, and that an upper end just short of the longer time is refused as not bracketed. With CLK held high longer than the limit, B settles where its leakage currents balance. At tt with D high that is 0.40 V, where VDD draws 1.9 uA through the inverter on B, which the Liberty's leakage of that state does not include.
+The figures are those of ``signoff run signoff/zarth.toml`` on the extracted cell. The test ``dynamic_bench`` repeats the ss figure of each bit with a single transient whose clock never falls (within 0.1 percent), and checks that the figure is the shorter bit both as drawn, where storing 1 is shorter, and when a 1 Gohm resistor from B to ground makes storing 0 the shorter, and that an upper end just short of the longer time is refused as not bracketed. With CLK held high longer than the limit, B settles where its leakage currents balance. At tt with D high that is 0.40 V, where VDD draws 1.9 uA through the inverter on B, which the Liberty's leakage of that state does not include.
 
 Layout
 ------

@@ -32,9 +32,9 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def read_subcircuit(path):
+def read_subcircuit(path, cell=CELL, ports=None):
     if not path.is_file():
-        raise CheckError(f"no extracted netlist at {path}; run `signoff extract signoff/zarth.toml {CELL}` "
+        raise CheckError(f"no extracted netlist at {path}; run `signoff extract signoff/zarth.toml {cell}` "
                          "from the repository after `make library`")
     lines = []
     for raw in path.read_text().splitlines():
@@ -49,13 +49,15 @@ def read_subcircuit(path):
     body = None
     for line in lines:
         words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == CELL:
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            if ports is not None and tuple(words[2:]) != ports:
+                raise CheckError(f"{path}: ports of {cell} are {' '.join(words[2:])}, expected {' '.join(ports)}")
             body = []
         elif words[0].lower() == ".ends" and body is not None:
             return body
         elif body is not None:
             body.append(words)
-    raise CheckError(f"{path}: no complete .subckt {CELL}")
+    raise CheckError(f"{path}: no complete .subckt {cell}")
 
 
 def output_capacitance(path, body):

@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from hand_delay import CheckError, spice_number
+from hand_delay import CheckError, read_subcircuit, spice_number
 
 CELL = "zarth_rdff_1"
 MODELS = "mos_tt"
@@ -29,30 +29,7 @@ PORTS = ("D", "CLK", "SAVE", "RESTORE", "Q", "TVDD", "TVSS", "VDD", "VSS")
 
 
 def read_cell(path):
-    if not path.is_file():
-        raise CheckError(f"no extracted netlist at {path}; run `signoff extract signoff/zarth.toml {CELL}`")
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    body = None
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == CELL:
-            if tuple(words[2:]) != PORTS:
-                raise CheckError(f"{path}: ports of {CELL} are {' '.join(words[2:])}, expected {' '.join(PORTS)}")
-            body = []
-        elif words[0].lower() == ".ends" and body is not None:
-            break
-        elif body is not None:
-            body.append(words)
-    if body is None:
-        raise CheckError(f"{path}: no complete .subckt {CELL}")
+    body = read_subcircuit(path, CELL, PORTS)
     devices, wiring = [], []
     for words in body:
         if words[0].upper().startswith("X") and len(words) > 5 and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):

@@ -8,9 +8,8 @@ import sys
 
 PASS, MISS, FAIL = "PASS", "MISS", "FAIL"
 TARGET_FC = 10.0
-# schematic figures of the plan for a 1 on A, 10 ps and 100 ps pulse
-PLAN_FC = {"tt_1p20V_25C": 16.5, "ss_1p08V_125C": 12.8}
-PLAN_WINDOW = 1.4
+# the second simulation strikes just below and just above the bisected charge
+CONFIRM_FACTORS = (0.95, 1.05)
 # the quasi-static drop ignores the node capacitance, so it bounds the simulated drop from above
 STRIKE_WINDOW = (0.6, 1.1)
 
@@ -21,12 +20,6 @@ rdff = None
 
 def volts(values):
     return ", ".join(f"{name} = {value:.4g} V" for name, value in values.items())
-
-
-def plan_agrees(measured, plan, window=PLAN_WINDOW):
-    if not (plan > 0 and measured > 0):
-        return False
-    return 1 / window <= measured / plan <= window
 
 
 def drop_agrees(simulated, hand, window=STRIKE_WINDOW):
@@ -73,15 +66,28 @@ def critical_charge(work, netlist, corner, node, state, bracket=None, tag=""):
     return (PASS if critical >= TARGET_FC else MISS), name, text, row
 
 
-def plan_comparison(result, corner):
-    status, name, text, row = result
-    name = f"plan comparison {corner} A holding 1"
-    if status == FAIL:
-        return FAIL, name, "no critical charge to compare", None
-    ratio = row[3] / PLAN_FC[corner]
-    text = (f"{row[3]:.2f} fC against the plan's schematic {PLAN_FC[corner]:g} fC, ratio {ratio:.3f}, "
-            f"window {1 / PLAN_WINDOW:.3f} to {PLAN_WINDOW:g}")
-    return (PASS if plan_agrees(row[3], PLAN_FC[corner]) else MISS), name, text, None
+def confirm_charge(work, netlist, corner, node, state, result):
+    """single strikes just below and just above the bisected charge, which must hold and flip"""
+    vdd = rdff.CORNERS[corner][1]
+    name = f"second simulation {corner} {node.upper()} holding {state}"
+    if result[0] == FAIL or result[3] is None:
+        return FAIL, name, "no bisected charge to confirm", None
+    critical = result[3][3]
+    outcomes = []
+    try:
+        for factor in CONFIRM_FACTORS:
+            charge = factor * critical
+            folder = work / "confirm" / f"{corner}_{node}_{state}_{factor:g}"
+            cell = netlist.with_lines(rdff.injection(netlist.node(node), state == 1, rdff.STRIKE_NS))
+            log = rdff.run(folder, rdff.strike_deck_at(corner, netlist, "cell.spice", node, state, charge),
+                           ROOT, cell_text=cell)
+            outcomes.append(rdff.read_strike(log, state, vdd, charge, where=folder))
+    except rdff.BenchError as error:
+        return FAIL, name, str(error), None
+    words = ", ".join(f"{factor:g} x {critical:.2f} fC {'flips' if flip else 'holds'}"
+                      for factor, flip in zip(CONFIRM_FACTORS, outcomes))
+    # a disagreement means that the bisection cannot be trusted, so it fails the run
+    return (PASS if outcomes == [False, True] else FAIL), name, words, None
 
 
 def injected_charge(work, netlist, corner):
@@ -231,11 +237,6 @@ def window_cases():
                         None if good else "wrong side"))
     results.append(("charge window: an analytic charge of zero is refused",
                     None if not rdff.charge_agrees(0.0, 0.0) else "taken"))
-    for ratio, taken in ((PLAN_WINDOW * 0.999, True), (PLAN_WINDOW * 1.001, False),
-                         (1 / PLAN_WINDOW * 1.001, True), (1 / PLAN_WINDOW * 0.999, False), (2.0, False), (0.5, False)):
-        good = plan_agrees(12.8 * ratio, 12.8) == taken
-        results.append((f"plan window: {ratio:.4f} of the plan's figure is {'taken' if taken else 'refused'}",
-                        None if good else "wrong side"))
     low, high = STRIKE_WINDOW
     for ratio, taken in ((high * 0.999, True), (high * 1.001, False), (low * 1.001, True), (low * 0.999, False),
                          (2.0, False), (0.5, False), (-1.0, False)):
@@ -259,6 +260,10 @@ def file_cases(cases_folder):
         problem = expect(lambda: rdff.read_bisection(text, case["state"], case["vdd"], bracket, where=case["name"])[0],
                          case, rdff.BenchError)
         results.append((case["name"], problem))
+    for case in cases["strikes"]:
+        results.append((case["name"], expect(lambda: rdff.read_strike(case["text"], case["state"], case["vdd"],
+                                                                      case["charge"], where=case["name"]),
+                                             case, rdff.BenchError)))
     for case in cases["logs"]:
         results.append((case["name"], expect(lambda: rdff.check_log(case["text"], case["name"]), case, rdff.BenchError)))
     for case in cases["figures"]:
@@ -389,12 +394,22 @@ def main():
 
         design = [future.result() for future in captures]
         design += [future.result() for future in charges.values()]
-        design += [plan_comparison(charges[(corner, "a", 1)].result(), corner) for corner in corners]
+        design += [confirm_charge(work, netlist, corner, "a", 1, charges[(corner, "a", 1)].result())
+                   for corner in corners]
         design.append(integral.result())
         design += [result for future in restores for result in future.result()]
         design += [future.result() for future in strikes.values()]
         design += [future.result() for future in estimates]
         checks = window_cases() + file_cases(cases_folder) + ngspice_cases.result()
+        bisected = charges[(case_corner, "a", 1)].result()
+        for factor in (2.0, 0.5):
+            if bisected[3] is None:
+                checks.append((f"second simulation of a charge {factor:g} times the bisected one", "no bisected charge"))
+                continue
+            wrong = bisected[:3] + (bisected[3][:3] + (factor * bisected[3][3],) + bisected[3][4:],)
+            status, _, text, _ = confirm_charge(work / "cases", netlist, case_corner, "a", 1, wrong)
+            checks.append((f"second simulation of a charge {factor:g} times the bisected one is refused: {text}",
+                           None if status == FAIL else f"read as {status}"))
 
     counts = {PASS: 0, MISS: 0, FAIL: 0}
     misses, failures = [], []

@@ -241,6 +241,20 @@ def bisection_deck(corner, netlist, include, node, state, bracket_fc=BRACKET_FC,
     return hold_deck(corner, include, title, state, control)
 
 
+def strike_deck_at(corner, netlist, include, node, state, charge_fc):
+    """one strike of a fixed charge, echoed as a bisection step"""
+    probe = netlist.node(node)
+    read = STRIKE_NS + SETTLE_NS
+    control = (f".param qinj={charge_fc:.6g}f\n.control\n"
+               f"tran 1p {read + 0.5:.6g}n 0 1p\n"
+               f"meas tran q_end find v(q) at={read:.6g}n\n"
+               f"meas tran node_end find v(xdut.{probe}) at={read:.6g}n\n"
+               f'echo "step qinj = {charge_fc * 1e-15:.6g} q_end = $&q_end node_end = $&node_end"\n'
+               ".endc\n")
+    title = f"{CELL} strike of {charge_fc:.4g} fC on {node.upper()} holding {state}, {corner}"
+    return hold_deck(corner, include, title, state, control)
+
+
 def charge_deck(corner, include, state, charge_fc):
     read = STRIKE_NS + SETTLE_NS
     control = (f".param qinj={charge_fc}f\n.control\n"
@@ -423,30 +437,48 @@ def charge_agrees(measured, analytic, window=CHARGE_WINDOW):
     return abs(measured / analytic - 1) <= window
 
 
-def read_bisection(log, state, vdd, bracket_fc=BRACKET_FC, steps=BISECTION_STEPS, where="bisection"):
-    """Rebuilds the bisection from its step lines. Returns (critical charge, last held charge) in fC."""
+def flipped(record, state, vdd, where):
+    """whether a strike of (charge, q_end, node_end) flipped a node that held state"""
+    charge, q_end, node_end = record
+    if at_rail(q_end, 1 - state, vdd) and at_rail(node_end, 1 - state, vdd):
+        return True
+    if at_rail(q_end, state, vdd) and at_rail(node_end, state, vdd):
+        return False
+    raise BenchError(f"{where}: undecided at {charge * 1e15:.4g} fC, Q {q_end:.4g} V, node {node_end:.4g} V")
+
+
+def step_records(log, where):
+    """(charge, q_end, node_end) of every step line of a strike log"""
     records = []
     for line in re.findall(r"^step .*$", log, re.M):
         match = re.fullmatch(r"step qinj = (\S+) q_end = (\S*) node_end = (\S*)", line.strip())
         if not match:
             raise BenchError(f"{where}: garbled line '{line.strip()}'")
         records.append(tuple(number(text, f"{where}: '{line.strip()}'") for text in match.groups()))
+    return records
+
+
+def read_strike(log, state, vdd, charge_fc, where="strike"):
+    """whether the one strike of a strike_deck_at log flipped the node"""
+    records = step_records(log, where)
+    if len(records) != 1:
+        raise BenchError(f"{where}: {len(records)} step lines, expected 1")
+    if abs(records[0][0] * 1e15 / charge_fc - 1) > 1e-4:
+        raise BenchError(f"{where}: strike of {records[0][0] * 1e15:.6g} fC, expected {charge_fc:.6g} fC")
+    return flipped(records[0], state, vdd, where)
+
+
+def read_bisection(log, state, vdd, bracket_fc=BRACKET_FC, steps=BISECTION_STEPS, where="bisection"):
+    """Rebuilds the bisection from its step lines. Returns (critical charge, last held charge) in fC."""
+    records = step_records(log, where)
     if len(records) < 2:
         raise BenchError(f"{where}: {len(records)} step lines, the bracket ends are missing")
-
-    def flipped(record):
-        charge, q_end, node_end = record
-        if at_rail(q_end, 1 - state, vdd) and at_rail(node_end, 1 - state, vdd):
-            return True
-        if at_rail(q_end, state, vdd) and at_rail(node_end, state, vdd):
-            return False
-        raise BenchError(f"{where}: undecided at {charge * 1e15:.4g} fC, Q {q_end:.4g} V, node {node_end:.4g} V")
 
     low, high = (charge * 1e-15 for charge in bracket_fc)
     for record, end in zip(records[:2], (low, high)):
         if abs(record[0] / end - 1) > 1e-4:
             raise BenchError(f"{where}: bracket end {record[0] * 1e15:.4g} fC, expected {end * 1e15:.4g} fC")
-    ends = flipped(records[0]), flipped(records[1])
+    ends = flipped(records[0], state, vdd, where), flipped(records[1], state, vdd, where)
     if ends != (False, True):
         words = {(True, True): "both ends flip", (False, False): "both ends hold", (True, False): "the ends flip the wrong way"}
         raise BenchError(f"{where}: the bracket {bracket_fc[0]:g} fC to {bracket_fc[1]:g} fC does not bracket, {words[ends]}")
@@ -456,7 +488,7 @@ def read_bisection(log, state, vdd, bracket_fc=BRACKET_FC, steps=BISECTION_STEPS
         middle = (low + high) / 2
         if abs(record[0] / middle - 1) > 1e-4:
             raise BenchError(f"{where}: step at {record[0] * 1e15:.6g} fC, expected {middle * 1e15:.6g} fC")
-        if flipped(record):
+        if flipped(record, state, vdd, where):
             high = record[0]
         else:
             low = record[0]

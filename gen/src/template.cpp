@@ -177,6 +177,19 @@ Template parse_template(const nlohmann::json& document)
     tech.island_nmos_bottom = length(document, "island.nmos_bottom");
     tech.ptap_width = length(document, "island.ptap_width");
 
+    tech.short_island.bottom = length(document, "short_island.bottom");
+    tech.short_island.gate_track = count(document, "short_island.gate_track");
+    tech.short_island.pmos_bottom = length(document, "short_island.pmos_bottom");
+    tech.short_island.pmos_top = length(document, "short_island.pmos_top");
+    tech.short_nmos_top = length(document, "short_island.nmos_top");
+
+    tech.mixed_gap = length(document, "mixed.gap");
+    tech.core_bottom = length(document, "mixed.core_bottom");
+    tech.core_margin = length(document, "mixed.core_margin");
+    tech.core_psd_margin = length(document, "mixed.psd_margin");
+    tech.core_ptap_offset = count(document, "mixed.ptap_offset");
+    tech.bottom_end = length(document, "mixed.bottom_end");
+
     tech.tvdd_track = count(document, "supply_tracks.TVDD");
     tech.tvss_track = count(document, "supply_tracks.TVSS");
 
@@ -419,6 +432,80 @@ std::vector<RuleBreak> check_template(const Template& t)
     for (const auto& [name, region] : t.devices)
         if (region.type == 'n')
             at_most(t.island_nmos_bottom, region.top, "island_ptap_bottom", "island NMOS region bottom");
+
+    // short island: the full island's ring, gate and PMOS rules at its own numbers
+    const IslandForm& low = t.short_island;
+    const Coord short_ring = t.ring_bottom_centre(low);
+    const Coord short_inner = t.ring_inner_bottom(low);
+    need(low.bottom < t.island_top, "short_island_ring", "short island is empty");
+    need((short_ring - t.m1_first) % t.m1_pitch == 0, "short_island_ring",
+         "the bottom of the short island's ntap ring at " + show(short_ring) + " um is not on a Metal1 track");
+    const Coord short_gate = t.track_y(low.gate_track);
+    at_least(low.pmos_bottom - short_gate, t.pad_to_activ, "short_island_gate", "short island PMOS above its gate contact");
+    at_least(short_gate - t.poly_pad / 2 - short_inner, t.rule("gatpoly_space_activ"), "short_island_gate",
+             "short island gate pad above the ntap ring");
+    at_least(short_gate - short_ring - std::max(t.m1_pad_y, t.m1_wire), t.rule("metal1_spacing"), "short_island_gate",
+             "short island gate Metal1 above the ring's Metal1");
+    at_least(low.pmos_bottom - t.rule("psd_enclosure_pgate") - short_inner, t.rule("psd_space_ntap"), "short_island_gate",
+             "short island pSD above the ntap ring");
+    need(low.pmos_bottom < low.pmos_top, "short_island_pmos", "short island PMOS region is empty");
+    at_least(t.ring_inner_top() - low.pmos_top, t.rule("psd_enclosure_pgate") + t.rule("psd_space_ntap"),
+             "short_island_pmos", "space from the short island PMOS to the ntap ring");
+    at_least(t.ring_inner_top() - low.pmos_top - t.poly_endcap, t.rule("gatpoly_space_activ"), "short_island_pmos",
+             "short island gate end cap below the ntap ring");
+
+    // a finger narrower than a contact takes a contact pad that reaches above the gate, where pSD.c applies, not pSD.i
+    const Coord pad_top = low.pmos_bottom + t.contact + 2 * t.contact_activ;
+    at_least(t.ring_inner_top() - pad_top, t.rule("psd_enclosure_pactiv_nwell") + t.rule("psd_space_ntap"),
+             "short_island_pad", "space from the short island's contact pad to the ntap ring");
+    at_least(t.ring_inner_top() - pad_top, t.rule("activ_spacing"), "short_island_pad",
+             "Activ space from the short island's contact pad to the ntap ring");
+
+    // NMOS under the short island, their gate contacts below its ring
+    at_least(low.bottom - t.short_nmos_top, t.rule("nwell_space_nactiv"), "short_island_nmos",
+             "space from the NMOS region to the short island above it");
+    at_least(t.short_nmos_top - t.island_nmos_bottom, t.contact + 2 * t.contact_activ, "short_island_nmos",
+             "NMOS region under the short island");
+    int nmos_track = t.pin_first;
+    while (nmos_track < t.pin_last && t.track_y(nmos_track) - t.short_nmos_top < t.pad_to_activ)
+        ++nmos_track;
+    const Coord nmos_gate = t.track_y(nmos_track);
+    at_least(low.bottom + t.island_enclosure - nmos_gate - t.poly_pad / 2, t.rule("gatpoly_space_activ"),
+             "short_island_nmos_gate", "NMOS gate pad below the short island's ntap ring");
+    at_least(short_ring - nmos_gate - std::max(t.m1_pad_y, t.m1_wire), t.rule("metal1_spacing"),
+             "short_island_nmos_gate", "NMOS gate Metal1 below the short island ring's Metal1");
+
+    // mixed cells: the core NWell right of the islands, the ptap ring's right side in the PWell between them
+    const Coord reach = t.contact / 2 + t.contact_activ;
+    const Coord ptap_pitch = t.core_ptap_offset * t.m2_pitch;
+    at_least(t.mixed_gap, t.rule("nwell_space_different_net"), "mixed_gap", "space from an island to the core NWell");
+    at_least(t.core_margin - reach, t.rule("nwell_enclosure_pactiv"), "mixed_core",
+             "core NWell past a PMOS on the core's first column");
+    at_least(t.core_bottom, t.nwell_bottom, "mixed_core", "core NWell bottom");
+    for (const auto& [name, region] : t.devices)
+        if (region.type == 'p')
+            at_least(region.top - t.core_bottom - t.rule("nwell_enclosure_pactiv"), t.contact + 2 * t.contact_activ,
+                     "mixed_core", name + " region inside the core NWell");
+
+    // the kit derives nBuLay from NWell that is 2.99 wide both ways; a core NWell lower than that carries none,
+    // so that the core's nBuLay never meets a flipped row's nBuLay across a corner (NBL.b)
+    const Coord core_height = t.site_height + t.nwell_overhang - t.core_bottom;
+    need(core_height < t.rule("nwell_nbulay_width"), "mixed_nbulay",
+         "core NWell height " + show(core_height) + " um is not below " + show(t.rule("nwell_nbulay_width"))
+             + " um, so the kit derives nBuLay under it");
+    at_least(t.core_psd_margin - reach, t.rule("psd_enclosure_pactiv_nwell"), "mixed_psd",
+             "core pSD band past a PMOS on the core's first column");
+    at_least(ptap_pitch - t.ptap_width / 2 - t.rule("psd_enclosure_pactiv_pwell") - t.core_psd_margin,
+             t.rule("psd_spacing"), "mixed_psd", "space from the ptap ring's pSD to the core pSD band");
+    at_least(ptap_pitch - t.ptap_width / 2 - t.core_margin, t.rule("nwell_space_ptap"), "mixed_ptap",
+             "ptap ring from the core NWell");
+    at_least(t.mixed_gap - (ptap_pitch - t.core_margin) - t.ptap_width / 2, t.rule("nwell_space_ptap"), "mixed_ptap",
+             "ptap ring from an island at the gap");
+    at_least(ptap_pitch - t.ptap_width / 2 - t.rule("psd_enclosure_pactiv_pwell") - reach, t.rule("psd_space_nactiv"),
+             "mixed_ptap", "space from the ptap ring's pSD to an NMOS on the core's first column");
+    at_least(t.bottom_end, t.keepout_activ, "mixed_bottom_end", "end of the ptap ring's bottom side");
+    at_least(2 * (t.bottom_end - t.rule("psd_enclosure_pactiv_pwell")), t.rule("psd_spacing"), "mixed_bottom_end",
+             "space between the pSD of the bottom sides of two mirrored cells");
 
     // TVDD over the ring of an island at its keep-out, TVSS over the ptap ring
     need(t.tvdd_track >= 0 && t.tvss_track >= 0 && t.tvdd_track != t.tvss_track, "supply_tracks",

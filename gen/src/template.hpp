@@ -22,6 +22,14 @@ struct DeviceRegion {
     Coord top = 0;
 };
 
+// the NWell and PMOS region of one island form, by the rows of its ntap ring
+struct IslandForm {
+    Coord bottom = 0;
+    Coord pmos_bottom = 0;
+    Coord pmos_top = 0;
+    int gate_track = 0;
+};
+
 struct Template {
     std::string kit;
 
@@ -102,6 +110,16 @@ struct Template {
     Coord island_nmos_bottom = 0;
     Coord ptap_width = 0;
 
+    IslandForm short_island;
+    Coord short_nmos_top = 0;
+
+    Coord mixed_gap = 0;
+    Coord core_bottom = 0;
+    Coord core_margin = 0;
+    Coord core_psd_margin = 0;
+    int core_ptap_offset = 0;
+    Coord bottom_end = 0;
+
     int tvdd_track = 0;
     int tvss_track = 0;
 
@@ -113,6 +131,12 @@ struct Template {
     Coord ring_bottom_centre() const { return island_bottom + island_enclosure + island_ring / 2; }
     Coord ring_inner_top() const { return island_top - island_enclosure - island_ring; }
     Coord column_x(int column) const { return m2_first + column * m2_pitch; }
+    IslandForm island_form(bool is_short) const
+    {
+        return is_short ? short_island : IslandForm{island_bottom, island_pmos_bottom, island_pmos_top, island_gate_track};
+    }
+    Coord ring_inner_bottom(const IslandForm& form) const { return form.bottom + island_enclosure + island_ring; }
+    Coord ring_bottom_centre(const IslandForm& form) const { return form.bottom + island_enclosure + island_ring / 2; }
     Coord rule(const std::string& name) const;
     Layer layer(const std::string& name) const;
 };

@@ -252,11 +252,12 @@ Stick parse_stick(const std::string& text, const std::string& path, const Templa
                                              reader.integer(number, "track=" + keys["track"], keys["track"]));
             stick.gates.push_back(gate);
         } else if (keyword == "island") {
-            if (words.size() < 2 || words.size() > 3)
-                reader.fail(number, raw, "expected 'island columns=FIRST-LAST [straps=left|right|both]'");
-            auto keys = reader.options(number, words, 1, words.size(), {"columns", "straps"});
+            const std::string form = "expected 'island columns=FIRST-LAST [straps=left|right|both] [form=full|short]'";
+            if (words.size() < 2 || words.size() > 4)
+                reader.fail(number, raw, form);
+            auto keys = reader.options(number, words, 1, words.size(), {"columns", "straps", "form"});
             if (!keys.count("columns"))
-                reader.fail(number, raw, "expected 'island columns=FIRST-LAST [straps=left|right|both]'");
+                reader.fail(number, raw, form);
             IslandPlace island;
             island.line = number;
             if (keys.count("straps")) {
@@ -265,6 +266,11 @@ Stick parse_stick(const std::string& text, const std::string& path, const Templa
                     reader.fail(number, "straps=" + straps, "expected left, right or both");
                 island.strap_left = straps != "right";
                 island.strap_right = straps != "left";
+            }
+            if (keys.count("form")) {
+                if (keys["form"] != "full" && keys["form"] != "short")
+                    reader.fail(number, "form=" + keys["form"], "expected full or short");
+                island.is_short = keys["form"] == "short";
             }
             const std::string& span = keys["columns"];
             auto dash = span.find('-');
@@ -278,6 +284,25 @@ Stick parse_stick(const std::string& text, const std::string& path, const Templa
                 if (island.first <= other.last && other.first <= island.last)
                     reader.fail(number, "columns=" + span, "overlaps the island of line " + std::to_string(other.line));
             stick.islands.push_back(island);
+        } else if (keyword == "core") {
+            if (words.size() != 2)
+                reader.fail(number, raw, "expected 'core columns=FIRST-LAST'");
+            auto keys = reader.options(number, words, 1, words.size(), {"columns"});
+            if (!keys.count("columns"))
+                reader.fail(number, raw, "expected 'core columns=FIRST-LAST'");
+            if (!stick.cores.empty())
+                reader.fail(number, raw, "a second core line (line " + std::to_string(stick.cores.front().line) + ")");
+            CorePlace core;
+            core.line = number;
+            const std::string& span = keys["columns"];
+            auto dash = span.find('-');
+            if (dash == std::string::npos)
+                reader.fail(number, "columns=" + span, "expected FIRST-LAST");
+            core.first = reader.integer(number, "columns=" + span, span.substr(0, dash));
+            core.last = reader.integer(number, "columns=" + span, span.substr(dash + 1));
+            if (core.first >= core.last)
+                reader.fail(number, "columns=" + span, "the core's first column must lie left of its last");
+            stick.cores.push_back(core);
         } else if (keyword == "pin") {
             if (words.size() != 4)
                 reader.fail(number, raw, "expected 'pin NET track=TRACK columns=FIRST-LAST'");
@@ -311,6 +336,19 @@ Stick parse_stick(const std::string& text, const std::string& path, const Templa
         reader.fail(number, "VDD", "a row cell needs the power port VDD");
     if (!stick.port("VSS") || stick.port("VSS")->use != PortUse::ground)
         reader.fail(number, "VSS", "a row cell needs the ground port VSS");
+
+    // the core runs from its first column to the right edge, right of every island
+    if (const CorePlace* core = stick.core()) {
+        if (core->last != stick.sites - 1)
+            reader.fail(core->line, core->text(),
+                        "the core section must end on the cell's last column, " + std::to_string(stick.sites - 1));
+        if (stick.islands.empty())
+            reader.fail(core->line, core->text(), "a core section needs an island beside it");
+        for (const auto& island : stick.islands)
+            if (island.last >= core->first)
+                reader.fail(core->line, core->text(),
+                            "the core section must lie right of the island of line " + std::to_string(island.line));
+    }
 
     // columns inside the cell, rows apart
     const int columns = stick.sites;

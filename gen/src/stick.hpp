@@ -56,6 +56,16 @@ struct IslandPlace {
     int line = 0;
     bool strap_left = true;
     bool strap_right = true;
+    bool is_short = false;
+
+    std::string text() const { return "columns=" + std::to_string(first) + "-" + std::to_string(last); }
+};
+
+// the section of a mixed cell whose NWell lies on the VDD rail, from its first column to the right edge
+struct CorePlace {
+    int first = 0;
+    int last = 0;
+    int line = 0;
 
     std::string text() const { return "columns=" + std::to_string(first) + "-" + std::to_string(last); }
 };
@@ -78,6 +88,9 @@ struct Stick {
 
     // always-on NWell islands, each by the columns of its ntap ring
     std::vector<IslandPlace> islands;
+    std::vector<CorePlace> cores;
+
+    const CorePlace* core() const { return cores.empty() ? nullptr : &cores.front(); }
 
     bool has_net(const std::string& name) const;
     const Port* port(const std::string& name) const;

@@ -143,22 +143,38 @@ private:
             add("NWell", {0, tech_.nwell_bottom, width_, height_ + tech_.nwell_overhang});
             return;
         }
+        const CorePlace* core = stick_.core();
+        if (core && !stick_.port("TVSS"))
+            fail(core->line, "TVSS", "a mixed cell ties its substrate to TVSS and needs that port");
         for (const auto& place : stick_.islands) {
             const Rect island = island_box(place);
-            if (island.x1 < tech_.island_side || island.x2 > width_ - tech_.island_side)
+            if (island.x1 < tech_.island_side || (!core && island.x2 > width_ - tech_.island_side))
                 fail(place.line, place.text(), "the island comes within " + show(tech_.island_side) + " um of a side edge");
+            if (core && core_left() - island.x2 < tech_.mixed_gap)
+                fail(core->line, core->text(),
+                     "the core NWell comes within " + show(tech_.mixed_gap) + " um of the island of line "
+                         + std::to_string(place.line));
             add("NWell", island);
         }
 
         // band under the VDD rail and skirts at the side edges, on VDD, for the neighbours' ntap and PMOS
         add("NWell", {0, tech_.band_bottom, width_, height_ + tech_.nwell_overhang});
         add("NWell", {0, tech_.nwell_bottom, tech_.skirt_width, tech_.band_bottom});
-        add("NWell", {width_ - tech_.skirt_width, tech_.nwell_bottom, width_, tech_.band_bottom});
+        // the core NWell stays below the kit's nBuLay height, and a tab at the right edge serves the neighbour
+        if (core) {
+            add("NWell", {core_left(), tech_.core_bottom, width_, height_ + tech_.nwell_overhang});
+            add("NWell", {width_ - tech_.skirt_width, tech_.nwell_bottom, width_, tech_.core_bottom});
+        } else {
+            add("NWell", {width_ - tech_.skirt_width, tech_.nwell_bottom, width_, tech_.band_bottom});
+        }
     }
+
+    // left edge of the core NWell of a mixed cell
+    Coord core_left() const { return tech_.column_x(stick_.core()->first) - tech_.core_margin; }
 
     Rect island_box(const IslandPlace& place) const
     {
-        return {tech_.column_x(place.first) - tech_.island_margin, tech_.island_bottom,
+        return {tech_.column_x(place.first) - tech_.island_margin, tech_.island_form(place.is_short).bottom,
                 tech_.column_x(place.last) + tech_.island_margin, tech_.island_top};
     }
 
@@ -259,7 +275,8 @@ private:
         const std::string net = tie_net();
         const bool own_bottom = net != "VSS";
         const int left_column = tech_.ptap_column;
-        const int right_column = stick_.sites - 1 - tech_.ptap_column;
+        const CorePlace* core = stick_.core();
+        const int right_column = ptap_right_column();
         const Coord half = tech_.ptap_width / 2;
         const Coord x_left = tech_.column_x(left_column);
         const Coord x_right = tech_.column_x(right_column);
@@ -271,8 +288,10 @@ private:
         const Rect right{x_right - half, left.y1, x_right + half, y_top + half};
         const Rect top{x_left - half, y_top - half, x_right + half, y_top + half};
         std::vector<Rect> sides{left, right, top};
+        // in a mixed cell the bottom side runs on under the core to the right edge, as the core's substrate tie
+        const Coord bottom_end = core ? width_ - tech_.bottom_end : x_right + half;
         if (own_bottom)
-            sides.push_back({x_left - half, y_bottom - half, x_right + half, y_bottom + half});
+            sides.push_back({x_left - half, y_bottom - half, bottom_end, y_bottom + half});
         for (const Rect& side : sides) {
             add("Activ", side);
             add("pSD", side.grown(margin));
@@ -280,7 +299,11 @@ private:
 
         // the bottom side's pSD reaches the tie band of a neighbour under the VSS rail, to leave no pSD notch
         if (own_bottom)
-            add("pSD", {x_left - half - margin, tech_.psd_tie_bottom, x_right + half + margin, y_bottom});
+            add("pSD", {x_left - half - margin, tech_.psd_tie_bottom, bottom_end + margin, y_bottom});
+
+        // and at the right edge of a mixed cell it continues as a tie band, which merges with the neighbour's
+        if (core)
+            add("pSD", {x_left - half - margin, tech_.psd_tie_bottom, width_ + tech_.psd_side, tech_.psd_tie_top});
 
         const Coord first = own_bottom ? y_bottom : tech_.contact_pitch;
         for (Coord y = first; y <= y_top - tech_.contact_pitch; y += tech_.contact_pitch) {
@@ -303,8 +326,22 @@ private:
         // the bottom side keeps Metal1 to pads, so that the VSS wires reach their rail between them
         if (own_bottom) {
             const Coord pad = snap((tech_.rule("metal1_min_area") * 1000 + tech_.m1_wire - 1) / tech_.m1_wire / 2 + grid);
-            for (int column = left_column + tech_.ptap_pad_pitch; column < right_column;
-                 column += tech_.ptap_pad_pitch) {
+            std::vector<int> pads;
+            if (!core) {
+                for (int column = left_column + tech_.ptap_pad_pitch; column < right_column;
+                     column += tech_.ptap_pad_pitch)
+                    pads.push_back(column);
+            } else {
+                // the island section as in an island cell; under the core only as many as LU.d1 needs
+                for (int column = left_column + tech_.ptap_pad_pitch; column < right_column - 1;
+                     column += tech_.ptap_pad_pitch)
+                    pads.push_back(column);
+                for (int last = right_column; bottom_end - tech_.column_x(last) > tech_.rule("tie_reach");) {
+                    last = std::min(last + tech_.ptap_pad_pitch, stick_.sites - 2);
+                    pads.push_back(last);
+                }
+            }
+            for (int column : pads) {
                 const Coord x = tech_.column_x(column);
                 contact(x, y_bottom);
                 add("Metal1", {x - pad, y_bottom - wire, x + pad, y_bottom + wire}, net);
@@ -319,6 +356,13 @@ private:
                 terminal(net, nodes);
             }
         }
+    }
+
+    // the ptap ring's right side: in the PWell between the islands and the core of a mixed cell
+    int ptap_right_column() const
+    {
+        const CorePlace* core = stick_.core();
+        return core ? core->first - tech_.core_ptap_offset : stick_.sites - 1 - tech_.ptap_column;
     }
 
     void strip_ties()
@@ -338,6 +382,9 @@ private:
             add("pSD", {-tech_.psd_side, tech_.psd_tie_bottom, width_ + tech_.psd_side, tech_.psd_tie_top});
         if (stick_.islands.empty())
             add("pSD", {-tech_.psd_side, tech_.psd_pmos_bottom, width_ + tech_.psd_side, tech_.psd_pmos_top});
+        else if (stick_.core())
+            add("pSD", {tech_.column_x(stick_.core()->first) - tech_.core_psd_margin, tech_.psd_pmos_bottom,
+                        width_ + tech_.psd_side, tech_.psd_pmos_top});
     }
 
     // row-end ties stop short of the side edges, so that the NWell encloses the ntap at a row end
@@ -398,12 +445,18 @@ private:
             add("Activ", activ);
             activ_[row.line] = activ;
 
+            // a short island's PMOS finger is narrower than a contact, so each contacted diffusion gets a pad
+            const Coord pad_height = tech_.contact + 2 * tech_.contact_activ;
+            const IslandPlace* place = row.type == 'p' ? island_at(row.first_column, row.last_column()) : nullptr;
+            const bool pads = place && place->is_short && row.width < pad_height;
+            const Coord height = pads ? pad_height : row.width;
+
             const int count = std::max<Coord>(
-                1, (row.width - 2 * tech_.contact_activ - tech_.contact) / tech_.contact_pitch + 1);
+                1, (height - 2 * tech_.contact_activ - tech_.contact) / tech_.contact_pitch + 1);
             const Coord span = (count - 1) * tech_.contact_pitch + tech_.contact;
-            if (span + 2 * tech_.contact_activ > row.width)
+            if (span + 2 * tech_.contact_activ > height)
                 fail(row.line, "w", "too narrow for a diffusion contact");
-            const Coord first = snap(activ.y1 + (row.width - span) / 2) + tech_.contact / 2;
+            const Coord first = snap(activ.y1 + (height - span) / 2) + tech_.contact / 2;
 
             for (std::size_t i = 0; i < row.tokens.size(); i += 2) {
                 const std::string& net = row.tokens[i];
@@ -423,6 +476,8 @@ private:
                 const Coord x = tech_.column_x(column);
                 const Coord cx = std::clamp(x, activ.x1 + reach, activ.x2 - reach);
                 check_contact_gates(row, column, cx);
+                if (pads)
+                    add("Activ", {cx - reach, activ.y1, cx + reach, activ.y1 + pad_height});
                 for (int k = 0; k < count; ++k)
                     contact(cx, first + k * tech_.contact_pitch);
 
@@ -432,7 +487,7 @@ private:
                 const Coord least = snap((tech_.rule("metal1_min_area") * 1000 + tech_.m1_wire - 1) / tech_.m1_wire + grid - 1);
                 // a short strip grows away from its gate contacts: up in NMOS rows and island PMOS rows
                 if (strip.height() < least) {
-                    if (row.type == 'n' || !stick_.islands.empty())
+                    if (row.type == 'n' || place)
                         strip.y2 = strip.y1 + least;
                     else
                         strip.y1 = strip.y2 - least;
@@ -466,20 +521,30 @@ private:
         }
     }
 
-    // island PMOS sit on the island's region, inside the ring by the kit's Activ spacing
+    // island PMOS sit on the island's region, inside the ring by the kit's Activ spacing; core PMOS as in a logic cell
     Rect island_activ(const DeviceRow& row, Rect activ) const
     {
         if (row.type == 'n')
             return pwell_activ(row, activ);
-        if (row.width > tech_.island_pmos_top - tech_.island_pmos_bottom)
-            fail(row.line, "w=" + show(row.width),
-                 "wider than the island's PMOS region of " + show(tech_.island_pmos_top - tech_.island_pmos_bottom)
-                     + " um");
-        activ.y1 = tech_.island_pmos_bottom;
-        activ.y2 = activ.y1 + row.width;
         const IslandPlace* place = island_at(row.first_column, row.last_column());
-        if (!place)
-            fail(row.line, row.placed_by, "PMOS row outside every island");
+        if (!place) {
+            const CorePlace* core = stick_.core();
+            if (!core)
+                fail(row.line, row.placed_by, "PMOS row outside every island");
+            if (row.first_column < core->first)
+                fail(row.line, row.placed_by,
+                     "PMOS row reaches the island side of the core section (" + core->text() + ")");
+            const Coord room = tech_.devices.at(row.device).top - tech_.core_bottom - tech_.rule("nwell_enclosure_pactiv");
+            if (row.width > room)
+                fail(row.line, "w=" + show(row.width), "wider than the core's PMOS region of " + show(room) + " um");
+            return activ;
+        }
+        const IslandForm form = tech_.island_form(place->is_short);
+        if (row.width > form.pmos_top - form.pmos_bottom)
+            fail(row.line, "w=" + show(row.width),
+                 "wider than the island's PMOS region of " + show(form.pmos_top - form.pmos_bottom) + " um");
+        activ.y1 = form.pmos_bottom;
+        activ.y2 = activ.y1 + row.width;
         const Rect inner = ring_inside(*place).grown(-tech_.rule("activ_spacing"));
         if (activ.x1 < inner.x1 || activ.x2 > inner.x2)
             fail(row.line, row.placed_by,
@@ -487,7 +552,19 @@ private:
         return activ;
     }
 
-    // island NMOS lie in the PWell beside the island, inside the ptap ring
+    // the short island whose NWell lies above an NMOS Activ, by the kit's NWell space, or none
+    const IslandPlace* short_above(const Rect& activ) const
+    {
+        const Coord well = tech_.rule("nwell_space_nactiv");
+        for (const auto& place : stick_.islands) {
+            const Rect island = island_box(place);
+            if (place.is_short && activ.x2 > island.x1 - well && activ.x1 < island.x2 + well)
+                return &place;
+        }
+        return nullptr;
+    }
+
+    // island NMOS lie in the PWell beside the island or under a short one, inside the ptap ring
     Rect pwell_activ(const DeviceRow& row, Rect activ) const
     {
         const DeviceRegion& region = tech_.devices.at(row.device);
@@ -501,14 +578,24 @@ private:
         const Coord well = tech_.rule("nwell_space_nactiv");
         for (const auto& place : stick_.islands) {
             const Rect island = island_box(place);
-            if (activ.x2 > island.x1 - well && activ.x1 < island.x2 + well)
+            if (activ.x2 <= island.x1 - well || activ.x1 >= island.x2 + well)
+                continue;
+            if (!place.is_short)
                 fail(row.line, row.placed_by, "NMOS row comes within " + show(well) + " um of the island of line "
                                                   + std::to_string(place.line));
+            if (activ.y2 > tech_.short_nmos_top)
+                fail(row.line, "w=" + show(row.width),
+                     "wider than the NMOS region of " + show(tech_.short_nmos_top - bottom)
+                         + " um under the short island of line " + std::to_string(place.line));
         }
+
+        // the ptap ring's sides bound the island section and, in a mixed cell, the core section
         const Coord ring = tech_.ptap_width / 2 + tech_.rule("psd_enclosure_pactiv_pwell") + tech_.rule("psd_space_nactiv");
-        const Coord low = tech_.column_x(tech_.ptap_column) + ring;
-        const Coord high = tech_.column_x(stick_.sites - 1 - tech_.ptap_column) - ring;
-        if (activ.x1 < low || activ.x2 > high)
+        const Coord left = tech_.column_x(tech_.ptap_column);
+        const Coord right = tech_.column_x(ptap_right_column());
+        const bool island_side = activ.x1 >= left + ring && activ.x2 <= right - ring;
+        const bool core_side = stick_.core() && activ.x1 >= right + ring;
+        if (!island_side && !core_side)
             fail(row.line, row.placed_by, "NMOS row reaches the ptap ring");
         return activ;
     }
@@ -578,10 +665,12 @@ private:
         return nullptr;
     }
 
-    int default_track(char type, const Rect& activ) const
+    int default_track(const DeviceRow& row, const Rect& activ) const
     {
-        if (!stick_.islands.empty() && type == 'p')
-            return tech_.island_gate_track;
+        const char type = row.type;
+        if (type == 'p')
+            if (const IslandPlace* place = island_at(row.first_column, row.last_column()))
+                return tech_.island_form(place->is_short).gate_track;
         if (type == 'n') {
             for (int track = tech_.pin_first; track <= tech_.pin_last; ++track)
                 if (tech_.track_y(track) - activ.y2 >= tech_.pad_to_activ)
@@ -626,6 +715,19 @@ private:
                 fail(row.line, "gate " + std::to_string(column),
                      "contact on track " + std::to_string(track) + " reaches the island's ntap ring");
         }
+
+        // an NMOS gate under a short island keeps its poly and Metal1 below the island's ring
+        const IslandPlace* above = row.type == 'n' ? short_above(activ) : nullptr;
+        if (above) {
+            const Rect island = island_box(*above);
+            const Coord ring = island.y1 + tech_.island_enclosure;
+            const Coord ring_metal = ring + tech_.island_ring / 2 - tech_.m1_wire / 2;
+            if (y + tech_.poly_pad / 2 + tech_.rule("gatpoly_space_activ") > ring
+                || y + tech_.m1_pad_y / 2 + tech_.rule("metal1_spacing") > ring_metal)
+                fail(row.line, "gate " + std::to_string(column),
+                     "contact on track " + std::to_string(track) + " reaches the ntap ring of the short island of line "
+                         + std::to_string(above->line));
+        }
     }
 
     void gates()
@@ -646,9 +748,11 @@ private:
             const Rect n_activ = n_gate ? activ_.at(n->line) : Rect{};
             const Rect p_activ = p_gate ? activ_.at(p->line) : Rect{};
 
-            if (n_gate && p_gate && n_net == p_net) {
+            // an island PMOS never shares poly with an NMOS, which would cross the ntap ring
+            const bool island_p = p_gate && island_at(p->first_column, p->last_column());
+            if (n_gate && p_gate && n_net == p_net && !island_p) {
                 const GatePlace* given = placed(column, 's');
-                int track = given ? given->track : default_track('n', n_activ);
+                int track = given ? given->track : default_track(*n, n_activ);
                 if (track < 0)
                     fail(n->line, "gate " + std::to_string(column), "no free track for the gate contact");
                 check_pad(*n, n_activ, track, column);
@@ -667,7 +771,7 @@ private:
                 const GatePlace* given = placed(column, 'n');
                 if (!given && !p_gate)
                     given = placed(column, 's');
-                int track = given ? given->track : default_track('n', n_activ);
+                int track = given ? given->track : default_track(*n, n_activ);
                 if (track < 0)
                     fail(n->line, "gate " + std::to_string(column), "no free track for the gate contact");
                 check_pad(*n, n_activ, track, column);
@@ -679,7 +783,7 @@ private:
                 const GatePlace* given = placed(column, 'p');
                 if (!given && !n_gate)
                     given = placed(column, 's');
-                int track = given ? given->track : default_track('p', p_activ);
+                int track = given ? given->track : default_track(*p, p_activ);
                 if (track < 0)
                     fail(p->line, "gate " + std::to_string(column), "no free track for the gate contact");
                 check_pad(*p, p_activ, track, column);

@@ -57,6 +57,14 @@ TEST_CASE("the committed template holds every rule", "[template]")
     CHECK(tech.track_y(14) == 6090);
     CHECK(tech.column_x(1) == 720);
     CHECK(tech.island_top == tech.site_height - tech.nwell_overhang - 1800);
+
+    // short island ring on track 5, its gates on track 6, NMOS below it on track 4
+    CHECK(tech.short_island.bottom == 1890);
+    CHECK(tech.ring_bottom_centre(tech.short_island) == tech.track_y(5));
+    CHECK(tech.track_y(tech.short_island.gate_track) == 2730);
+    CHECK(tech.short_island.pmos_top - tech.short_island.pmos_bottom == 230);
+    CHECK(tech.short_island.bottom - tech.short_nmos_top == tech.rule("nwell_space_nactiv"));
+    CHECK(tech.mixed_gap == tech.rule("nwell_space_different_net"));
 }
 
 TEST_CASE("each template rule holds at its limit and breaks just past it", "[template]")

@@ -34,8 +34,10 @@ A stick file is read line by line, and ``#`` starts a comment. The file name mus
      - inner nets
    * - ``device KIND w=W [l=L] [at=COLUMN] : NET GATE NET ...``
      - a row of devices of a kit device (sg13_lv_nmos, sg13_lv_pmos) from column ``at``, diffusion and gate nets alternating one column each, with gates of length ``l`` (0.13 by default, at most 0.58 so that a diffusion contact keeps 0.11 from the gate on the next column)
-   * - ``island columns=FIRST-LAST [straps=left|right|both]``
-     - an always-on island whose ntap ring lies on the two columns (see the template page), with Metal1 straps on the named sides of its ring; a cell may hold several islands
+   * - ``island columns=FIRST-LAST [straps=left|right|both] [form=full|short]``
+     - an always-on island whose ntap ring lies on the two columns (see the template page), with Metal1 straps on the named sides of its ring (both by default), in the full form or the short form with NMOS under it (full by default). A cell may hold several islands
+   * - ``core columns=FIRST-LAST``
+     - the core section of a mixed cell, whose NWell lies on the VDD rail, from column ``FIRST`` to the cell's last column
    * - ``gate COLUMN [n|p] track=K``
      - the Metal1 track of a gate contact (shared gate, or the NMOS or PMOS half of a split gate; a line without a side names the only gate of its column)
    * - ``pin NET track=K columns=FIRST-LAST``
@@ -63,7 +65,7 @@ The inverter reads:
    pin A track=6 columns=0-1
    pin Y track=8 columns=1-2
 
-In an island cell every PMOS row lies inside one island's ntap ring, on the island's PMOS region, and every NMOS row lies in the PWell beside the islands, 0.31 from each island (NW.d) and inside the ptap ring. A cell with the port TVSS ties its ptap ring to TVSS, and the ring then closes along track 1 instead of under the VSS rail, so that the substrate never touches the VSS rail. Gate contacts in island cells carry a Metal1 pad of the kit's least area, because most of them are reached by a Via1 alone. Its gates take track 4 unless a ``gate`` line names another, and a gate contact that reaches the ring is refused. The cell needs the port TVDD, whose Metal2 track zarthgen draws on the template's column, as it does for TVSS. The header reads:
+In an island cell every PMOS row lies inside one island's ntap ring, on the island's PMOS region, and every NMOS row lies in the PWell beside the islands, 0.31 from each island (NW.d), or under a short island, and inside the ptap ring. A cell with the port TVSS ties its ptap ring to TVSS, and the ring then closes along track 1 instead of under the VSS rail, so that the substrate never touches the VSS rail. Gate contacts in island cells carry a Metal1 pad of the kit's least area, because most of them are reached by a Via1 alone. Its gates take track 4 unless a ``gate`` line names another, and a gate contact that reaches the ring is refused. The cell needs the port TVDD, whose Metal2 track zarthgen draws on the template's column, as it does for TVSS. The header reads:
 
 .. code-block:: text
 
@@ -80,6 +82,39 @@ In an island cell every PMOS row lies inside one island's ntap ring, on the isla
    device sg13_lv_pmos w=1.07 l=0.26 at=8 : TVDD SLEEP VDD SLEEP TVDD SLEEP VDD SLEEP TVDD SLEEP VDD SLEEP TVDD SLEEP VDD
 
    pin SLEEP track=4 columns=9-21
+
+A mixed cell has one ``core`` line beside its islands, and the core must end on the cell's last column and lie right of every island. Every PMOS row outside the islands lies in the core, as in a logic cell, and every NMOS row lies either in the island section or in the core section, on either side of the ptap ring's right side. The cell needs the port TVSS, because its substrate is tied to TVSS alone. zarthgen refuses a core NWell that comes within the mixed gap of an island, a core PMOS row that reaches the island side of the core or is wider than the core's PMOS region, and an NMOS row that reaches the ptap ring. In a short island the PMOS gates take track 6 and the NMOS under it track 4, each split from the other. An NMOS row under a short island that is wider than the region below it, and a gate contact there that reaches the ntap ring, are refused with the island's line named. The test cell of the mixed plan reads:
+
+.. code-block:: text
+
+   cell zarth_mixed_inv
+   class core
+   sites 21
+   island columns=6-12 form=short
+   core columns=18-20
+
+   port A input
+   port Y output
+   port B input
+   port Z output
+   port TVDD power
+   port TVSS ground
+   port VDD power
+   port VSS ground
+
+   device sg13_lv_pmos w=0.23 at=8 : TVDD B Z
+   device sg13_lv_nmos w=0.44 at=8 : TVSS B Z
+
+   device sg13_lv_pmos w=1.12 at=18 : VDD A Y
+   device sg13_lv_nmos w=0.74 at=18 : VSS A Y
+   gate 19 track=6
+
+   pin A track=6 columns=18-19
+   pin Y track=8 columns=19-20
+   pin B track=10 columns=8-9
+   pin Z track=9 columns=10-11
+
+It lies in ``tests/cases/mixed`` with its schematic and is never released. The test ``mixed_cell`` draws it into ``build/mixed``, the folder that ``signoff/mixed_test.toml`` names, reads the well plan back with klayout.db and runs the sign-off's drc, lvs and abutment checks on it beside zarth_inv_1 and zarth_tap.
 
 Hardening
 ---------

@@ -126,6 +126,66 @@ The band and the skirts exist for the neighbours. A logic cell's ntap strip ends
 
 The island bottom sits at 1.05 so that the ring's bottom side lies on track 3 and the gate contacts on track 4 clear its strap by 0.21. The PMOS region between the ring's sides leaves 1.07 of finger height. The top side of the ntap ring carries no contact and no metal, so that the drains reach the VDD rail on Metal1. The ptap ring ties the substrate to VSS.
 
+Mixed cells
+-----------
+
+A retention cell is a mixed cell. Its core section holds the gated devices with their PMOS in an NWell on the VDD rail, as in a logic cell, so that in sleep the core's wells fall with VVDD. Its island section holds the always-on devices in TVDD islands, as an island cell does. The core runs from its first column to the right edge, and the islands lie left of it, so that the TVDD and TVSS columns keep their meaning. The right edge therefore meets a neighbour as a logic cell's does, and the left edge as an island cell's. The substrate is tied to TVSS only, so a mixed cell needs the port TVSS and has no ptap under the VSS rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Core NWell
+     - from 0.46 left of the core's first column (a PMOS there lies 0.31 inside, NW.c) to the right edge, y = 3.71 to 6.69, merged with the NWell band
+   * - NWell tab
+     - 0.62 wide at the right edge, y = 3.15 to 3.71, for a neighbour's PMOS and ntap as a skirt
+   * - NWell skirt
+     - at the left edge only
+   * - Mixed gap
+     - 1.80 from every island to the core NWell (NW.b1)
+   * - Core pSD band
+     - from 0.33 left of the core's first column to 0.07 past the right edge, y = 3.15 to 6.12
+   * - Core PMOS
+     - Activ top at 5.82, at most 1.80 wide, gate contacts on the logic tracks
+   * - Core NMOS
+     - Activ from y = 1.14 to at most 2.84, right of the ptap ring's right side
+   * - ptap ring
+     - on TVSS, left side on column 2, right side two columns left of the core's first column, top on track 12
+   * - ptap ring bottom side
+     - on track 1 from column 2 to 0.19 short of the right edge, so that it ties the substrate under the core too. It takes contacts under short pads every 16 columns in the island section, and under the core only where a contact would otherwise be over 6 um away (LU.d1)
+   * - Tie band
+     - pSD y = -0.22 to 0.22 from the ring's left side to 0.07 past the right edge, which merges with a neighbour's tie band
+
+The core NWell is lower than a logic cell's because of the buried layer. The kit's DRC derives nBuLay from NWell sized by -1.495 and then by +0.495, so that every part of NWell at least 2.99 wide in both directions carries nBuLay, and it requires 1.50 between nBuLay pieces of one net (NBL.b). A core NWell of the logic height (3.54) beside a logic cell carries such a piece. Where the flipped row above starts its NWell within that piece, as a mirrored island cell does with its skirt, the two pieces face each other across a corner 1.44 apart. At 2.98 tall the core NWell carries no nBuLay of its own, so that a mixed cell brings in no more nBuLay than an island cell's skirt does. Note that a run of logic cells at least 2.99 wide between two island or mixed cells still carries nBuLay, and the routed block's DRC judges those.
+
+The pSD of the ring's bottom side stops 0.16 short of the right edge, so that the bottom sides of two mirrored cells keep pSD.b, while the tie band below it reaches past the edge.
+
+Short island
+~~~~~~~~~~~~
+
+An island of the short form starts high enough for NMOS to sit under it, inside the TVSS ring. It suits always-on PMOS that need little width, and it saves the PWell that NMOS beside an island take. Its top, ring width and enclosures are those of the full island.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Island NWell
+     - y = 1.89 to 4.11
+   * - ntap ring bottom
+     - centred on track 5 (y = 2.31)
+   * - PMOS gate contacts
+     - track 6 (y = 2.73)
+   * - PMOS channel
+     - y = 2.95 to at most 3.18 (fingers up to 0.23)
+   * - PMOS contact pads
+     - Activ 0.30 tall from y = 2.95 around every contacted diffusion
+   * - NMOS under the island
+     - Activ from y = 1.14 to at most 1.58 (0.31 below the island, NW.d), gate contacts on track 4 (y = 1.89)
+
+A finger of 0.23 holds no contact, which needs 0.30 of Activ (Cnt.c). Each contacted diffusion therefore takes an Activ pad that reaches 0.07 above the channel. The pad is P+ Activ but no gate, so pSD encloses it by pSD.c (0.18) where the gate needs pSD.i (0.30). An island NMOS and an island PMOS never share poly, because a gate across the ntap ring would make a device there. NMOS rows may lie under a short island, anywhere within its span, or beside any island.
+
 Rules of the template
 ---------------------
 
@@ -166,5 +226,25 @@ zarthgen reads the template and refuses it when any rule below is broken, with t
      - the ntap ring's enclosure, width and track, its contact under a Via1 pad on its column, and the PMOS and gate contacts inside it
    * - island_band, island_ptap, island_ptap_bottom
      - the NWell band under the rail and the ptap ring keep the kit's spacings from the island, and a ptap ring on TVSS keeps them from the rail, the island and the NMOS, with contacts close enough for LU.d1
+   * - short_island_ring, short_island_gate, short_island_pmos
+     - the full island's ring, gate and PMOS rules at the short island's numbers
+   * - short_island_pad
+     - the PMOS contact pads keep pSD.c inside the pSD and Act.b from the ntap ring
+   * - short_island_nmos
+     - the short island keeps NW.d from the NMOS region below it, which holds a contacted NMOS
+   * - short_island_nmos_gate
+     - NMOS gate contacts on the first track above that region keep Gat.d and the Metal1 spacing from the ntap ring
+   * - mixed_gap
+     - the core NWell keeps NW.b1 from an island
+   * - mixed_core
+     - the core NWell encloses a PMOS on the core's first column by NW.c and leaves room for a contacted PMOS
+   * - mixed_nbulay
+     - the core NWell is lower than the least NWell that carries nBuLay
+   * - mixed_psd
+     - the core pSD band encloses a PMOS on the core's first column and keeps pSD.b from the ptap ring
+   * - mixed_ptap
+     - the ptap ring's right side keeps NW.f from the core NWell and from an island at the gap, and pSD.d from an NMOS on the core's first column
+   * - mixed_bottom_end
+     - the ring's bottom side stops within the Activ keep-out, far enough from the edge that two mirrored cells keep pSD.b
    * - supply_tracks
      - two distinct TVDD and TVSS columns, TVDD over the ring of an island at its keep-out and TVSS over the ptap ring

@@ -189,17 +189,20 @@ def variants(gds, template, work):
     tvss_x = dbu(template["metal2"]["first_track"] + template["supply_tracks"]["TVSS"] * template["metal2"]["pitch"])
     ring_y = dbu(template["metal1"]["first_track"] + template["island"]["ptap_bottom_track"] * template["metal1"]["pitch"])
 
+    nmos = db.Box(nmos_left, island.bottom - nwd - 100, nmos_left + 300, island.bottom - nwd)
     changes = {
         "gap_at_limit": ("", [(nwell, db.Box(island.right, island.bottom, well_left - gap, island.top))]),
         "gap_short": ("comes within", [(nwell, db.Box(island.right, island.bottom, well_left - gap + 5, island.top))]),
-        "island_low": ("the island's bottom", [(nwell, db.Box(island.left, island.bottom - 5, island.right, island.bottom))]),
-        "nmos_at_limit": ("", [(activ, db.Box(nmos_left, island.bottom - nwd - 100, nmos_left + 300,
-                                                  island.bottom - nwd))]),
-        "nmos_high": ("an NMOS under the island reaches", [(activ, db.Box(nmos_left, island.bottom - nwd - 100, nmos_left + 300,
-                                              island.bottom - nwd + 5))]),
-        "ptap_under_rail": ("under the VSS rail", [(activ, db.Box(0, -150, 600, 150)), (psd, db.Box(-70, -220, 670, 220))]),
+        "island_low": ("the island's bottom",
+                       [(nwell, db.Box(island.left, island.bottom - 5, island.right, island.bottom))]),
+        "nmos_at_limit": ("", [(activ, nmos)]),
+        "nmos_high": ("an NMOS under the island reaches",
+                      [(activ, db.Box(nmos.left, nmos.bottom, nmos.right, nmos.top + 5))]),
+        "ptap_under_rail": ("under the VSS rail",
+                            [(activ, db.Box(0, -150, 600, 150)), (psd, db.Box(-70, -220, 670, 220))]),
         "ptap_on_vss": ("not on TVSS alone", [(metal1, db.Box(tvss_x - 105, 0, tvss_x + 105, ring_y))]),
-        "island_joined": ("NWell pieces", [(nwell, db.Box(island.right, island.top - 700, well_left + 10, island.top))]),
+        "island_joined": ("NWell pieces",
+                          [(nwell, db.Box(island.right, island.top - 700, well_left + 10, island.top))]),
     }
     for name, (says, boxes) in changes.items():
         copy = db.Layout()

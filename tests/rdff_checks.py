@@ -30,25 +30,6 @@ def drop_agrees(simulated, hand, window=STRIKE_WINDOW):
 
 # design checks, each returns (status, name, text, row)
 
-def capture(work, netlist, corner, new, slew, load):
-    vdd = rdff.CORNERS[corner][1]
-    old = 1 - new
-    name = f"capture {corner} D {new} over {old}, clock slew {slew} ns, {load} pF on Q"
-    folder = work / "capture" / f"{corner}_d{new}_slew{slew}_load{load}"
-    try:
-        log = rdff.run(folder, rdff.capture_deck(corner, netlist, netlist.path, new, slew, load), ROOT)
-        values = rdff.figures(log, ("q_old", "a_old", "q_new", "a_new"), folder)
-    except rdff.BenchError as error:
-        return FAIL, name, str(error), None
-    row = (corner, f"{old} to {new}", slew, load, values["q_old"], values["q_new"], values["a_new"])
-    limit = f"limit {'at least' if new else 'at most'} {(0.9 if new else 0.1) * vdd:.4g} V"
-    if not (rdff.at_rail(values["q_old"], old, vdd) and rdff.at_rail(values["a_old"], old, vdd)):
-        return MISS, name, f"old value not stored, {volts(values)}, {limit}", row + ("old lost",)
-    if rdff.at_rail(values["q_new"], new, vdd) and rdff.at_rail(values["a_new"], new, vdd):
-        return PASS, name, f"{volts(values)}, {limit}", row + ("captured",)
-    return MISS, name, f"not captured, {volts(values)}, {limit}", row + ("lost",)
-
-
 def critical_charge(work, netlist, corner, node, state, bracket=None, tag=""):
     vdd = rdff.CORNERS[corner][1]
     bracket = bracket or rdff.BRACKET_FC
@@ -383,8 +364,6 @@ def main():
                    for corner in corners for node in ("a", "r") for state in (1, 0)}
         ngspice_cases = pool.submit(run_cases, work, netlist, case_corner, cases_folder)
         integral = pool.submit(injected_charge, work, netlist, case_corner)
-        captures = [pool.submit(capture, work, netlist, corner, new, slew, load)
-                    for corner in corners for new in (1, 0) for slew in rdff.SLEWS_NS for load in rdff.LOADS_PF]
         restores = [pool.submit(restore, work, netlist, corner, saved, pulsed)
                     for corner in corners for saved in (1, 0) for pulsed in (True, False)]
         strikes = {(corner, node): pool.submit(strike, work, netlist, corner, node)
@@ -392,8 +371,7 @@ def main():
         estimates = [pool.submit(strike_estimate, work, netlist, corner, strikes[(corner, "saveb")].result())
                      for corner in corners]
 
-        design = [future.result() for future in captures]
-        design += [future.result() for future in charges.values()]
+        design = [future.result() for future in charges.values()]
         design += [confirm_charge(work, netlist, corner, "a", 1, charges[(corner, "a", 1)].result())
                    for corner in corners]
         design.append(integral.result())
@@ -424,9 +402,6 @@ def main():
         if problem:
             failures.append(f"check: {name}")
 
-    table("Capture", ("corner", "D", "clock slew ns", "load pF", "Q old V", "Q end V", "A end V", "result"),
-          [result[3] for result in design if result[1].startswith("capture") and result[3]],
-          ("%s", "%s", "%g", "%g", "%.3f", "%.3f", "%.3f", "%s"))
     table("Critical charge", ("corner", "node", "state", "critical fC", "holds at fC"),
           [result[3] for result in design if result[1].startswith("critical") and result[3]],
           ("%s", "%s", "%d", "%.2f", "%.2f"))

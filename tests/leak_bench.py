@@ -37,7 +37,7 @@ def main():
     work = pathlib.Path(args.work)
 
     config = tomllib.loads((root / "signoff/zarth.toml").read_text())
-    benches = {bench["name"]: root / bench["deck"] for bench in config["bench"]}
+    benches = {bench["name"]: root / bench["deck"] for bench in config["bench"] if "deck" in bench}
     rows = {row["figure"]: row["max"] for row in config["spec"]}
     vdd = 1.2
     failures = 0

@@ -148,6 +148,76 @@ B is held only by its charge while CLK is high, so the high phase of the clock h
 
 The figures are those of ``signoff run signoff/zarth.toml`` on the extracted cell. The test ``dynamic_bench`` repeats the ss figure of each bit with a single transient whose clock never falls (within 0.1 percent), and checks that the figure is the shorter bit both as drawn, where storing 1 is shorter, and when a 1 Gohm resistor from B to ground makes storing 0 the shorter, and that an upper end just short of the longer time is refused as not bracketed. With CLK held high longer than the limit, B settles where its leakage currents balance. At tt with D high that is 0.40 V, where VDD draws 1.9 uA through the inverter on B, which the Liberty's leakage of that state does not include.
 
+Sleep current
+-------------
+
+In sleep only TVDD feeds the cell. The bench ``sleep_leak_rdff_1`` (``benches/sleep_leak/sleep_leak.py``, a command bench of ``signoff/zarth.toml``) holds VDD and D at 0 V, CLK, SAVE and RESTORE low and TVDD at the supply, and sets the balloon to each bit with a nodeset on BL and BLB. One operating point serves both bits, each in its own instance with its own TVDD source. BL and BLB must lie within 10% of their rails. bit_current_na is the TVDD current of the worse bit, and the locked rows ask at most 0.15 nA at tt and 0.60 nA at ss (stretch 0.047 nA and 0.24 nA, a tenth of the awake leakage of sg13g2_dfrbp_1).
+
+The bench splits the current by the devices that draw it. It groups the transistors by their connections (stacks joined through unnamed nets, classed by their output and gate nets), so that the same split runs on the schematic and on the extracted cell. Each device's current into its terminals on TVDD or on a net within 10% of it is read from the kit model's operating point and sorted into gate current (tunnelling through the oxide), junction current (drain and source leakage into the body, with gate-induced and avalanche current) and channel current (the rest). Capacitors carry nothing at DC, so the parts add up to the TVDD current, and the bench fails when they are more than 1% apart. The test ``sleep_leak_bench`` compares the total with the sum of its parts and with a sum of single kit transistors at their sleep levels (within 0.75 to 1.33 at ss), and refuses the worse bit picked out of order, each window just past its limit and every missing or garbled input.
+
+The cell as drawn has every PMOS body on TVDD, the core's too. The table gives the split in nA from ``signoff sim signoff/zarth.toml sleep_leak_rdff_1`` on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt, stored 0
+     - tt, stored 1
+     - ss, stored 0
+     - ss, stored 1
+   * - balloon
+     - 0.051
+     - 0.051
+     - 0.262
+     - 0.262
+   * - SAVE stack
+     - 0.021
+     - 0.063
+     - 0.052
+     - 0.957
+   * - RESTORE stack
+     - 0.037
+     - 0.071
+     - 0.379
+     - 1.019
+   * - SAVEB and RESTOREB inverters
+     - 0.061
+     - 0.061
+     - 0.244
+     - 0.244
+   * - clock inverter
+     - 0.030
+     - 0.030
+     - 0.122
+     - 0.122
+   * - core
+     - 0.027
+     - 0.027
+     - 1.075
+     - 1.067
+   * - of all groups, channel
+     - 0.105
+     - 0.211
+     - 0.803
+     - 1.531
+   * - of all groups, gate
+     - 0.122
+     - 0.091
+     - 0.031
+     - 0.024
+   * - of all groups, junction
+     - 0.000
+     - 0.001
+     - 1.298
+     - 2.115
+   * - total
+     - 0.228
+     - 0.303
+     - 2.132
+     - 3.670
+
+At tt the larger part is gate current, about 15 pA for each 1.07 um PMOS that is on, and the core's share is the gate current of the devices that CLKB drives. At ss the junctions dominate: the core PMOS drains on TVDD draw 1.07 nA, and a stored 1 leaves the wide SAVE and RESTORE stacks with a P+ diffusion at 0 V in the island. The worse bit is stored 1 at both corners, 0.303 nA at tt and 3.67 nA at ss, so ``sleep_leak_rdff_1_tt`` and ``sleep_leak_rdff_1_ss`` miss by factors of 2.0 and 6.1 and stand in ``signoff/pending`` until the cell is redrawn with its core in an NWell on VDD.
+
 Layout
 ------
 
@@ -158,7 +228,7 @@ The storage nodes A, X, B, R, BL and BLB are named on the text layer Storage.tex
 Checks
 ------
 
-The capture, the critical charge, SAVE and RESTORE and the strikes on the control complements are checked by one command. The netlist is an argument, so the same command runs on the schematic and on the extracted cell. It copies the netlist into the work folder first, and every run reads that copy. The ctest ``rdff_checks`` runs it on the cell that ``signoff extract signoff/zarth.toml zarth_rdff_1`` extracts.
+The critical charge, SAVE and RESTORE and the strikes on the control complements are checked by one command. The netlist is an argument, so the same command runs on the schematic and on the extracted cell. It copies the netlist into the work folder first, and every run reads that copy. The ctest ``rdff_checks`` runs it on the cell that ``signoff extract signoff/zarth.toml zarth_rdff_1`` extracts.
 
 .. code-block:: sh
 
@@ -171,147 +241,51 @@ The capture, the critical charge, SAVE and RESTORE and the strikes on the contro
 Capture
 -------
 
-Each run first stores the old value with a full clock cycle, changes D while CLK is low and captures the new value on the next falling edge, with SAVE and RESTORE low. The clock edges are the fastest and slowest slews of the Liberty index (0.0186 ns and 2.5074 ns from 20% to 80%, so full ramps of 0.031 ns and 4.18 ns), and Q carries no load or the largest Liberty load, 0.3 pF. Q and A are read 10 ns after the capturing edge has ended, and must end within 10% of the rail of the new value. Every case captured on the extracted cell.
+The bench ``capture_rdff_1`` (``benches/capture/capture_rdff_1.sp``) runs the eight capture cases as eight instances in one transient. Each instance first stores the old value with a full clock cycle, sees D change while CLK is low and captures the new value on the next falling edge, with SAVE and RESTORE low. The clock edges are the fastest and slowest slews of the Liberty index (0.0186 ns and 2.5074 ns from 20% to 80%, so full ramps of 0.031 ns and 4.18 ns), and Q carries no load or the largest Liberty load, 0.3 pF. Q is read 10 ns after the capturing edge has ended. A case whose old value is not stored in both Q and A voids the run. q_error_v is the largest distance of Q from the rail of the captured value over the eight cases, and the locked row ``capture_rdff_1_q`` asks at most 0.1 V.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - D
-     - Clock slew (ns)
-     - Load (pF)
-     - Q before (V)
-     - Q end (V)
-     - A end (V)
-     - Result
+     - q_error_v
    * - tt_1p20V_25C
-     - 0 to 1
-     - 0.0186
-     - 0
-     - 0.000
-     - 1.200
-     - 1.200
-     - captured
-   * - tt_1p20V_25C
-     - 0 to 1
-     - 0.0186
-     - 0.3
-     - 0.000
-     - 1.200
-     - 1.200
-     - captured
-   * - tt_1p20V_25C
-     - 0 to 1
-     - 2.5074
-     - 0
-     - 0.000
-     - 1.200
-     - 1.200
-     - captured
-   * - tt_1p20V_25C
-     - 0 to 1
-     - 2.5074
-     - 0.3
-     - 0.000
-     - 1.200
-     - 1.200
-     - captured
-   * - tt_1p20V_25C
-     - 1 to 0
-     - 0.0186
-     - 0
-     - 1.200
-     - 0.000
-     - 0.000
-     - captured
-   * - tt_1p20V_25C
-     - 1 to 0
-     - 0.0186
-     - 0.3
-     - 1.193
-     - 0.000
-     - 0.000
-     - captured
-   * - tt_1p20V_25C
-     - 1 to 0
-     - 2.5074
-     - 0
-     - 1.200
-     - 0.000
-     - 0.000
-     - captured
-   * - tt_1p20V_25C
-     - 1 to 0
-     - 2.5074
-     - 0.3
-     - 1.198
-     - 0.000
-     - 0.000
-     - captured
+     - 5.2e-8 V
    * - ss_1p08V_125C
-     - 0 to 1
-     - 0.0186
-     - 0
-     - 0.000
-     - 1.080
-     - 1.080
-     - captured
-   * - ss_1p08V_125C
-     - 0 to 1
-     - 0.0186
-     - 0.3
-     - 0.004
-     - 1.080
-     - 1.080
-     - captured
-   * - ss_1p08V_125C
-     - 0 to 1
-     - 2.5074
-     - 0
-     - 0.000
-     - 1.080
-     - 1.080
-     - captured
-   * - ss_1p08V_125C
-     - 0 to 1
-     - 2.5074
-     - 0.3
-     - 0.000
-     - 1.080
-     - 1.080
-     - captured
-   * - ss_1p08V_125C
-     - 1 to 0
-     - 0.0186
-     - 0
-     - 1.080
-     - 0.000
-     - 0.000
-     - captured
-   * - ss_1p08V_125C
-     - 1 to 0
-     - 0.0186
-     - 0.3
-     - 1.045
-     - 0.000
-     - 0.000
-     - captured
-   * - ss_1p08V_125C
-     - 1 to 0
-     - 2.5074
-     - 0
-     - 1.080
-     - 0.000
-     - 0.000
-     - captured
-   * - ss_1p08V_125C
-     - 1 to 0
-     - 2.5074
-     - 0.3
-     - 1.070
-     - 0.000
-     - 0.000
-     - captured
+     - 3.5e-5 V
+
+The figures are those of ``signoff sim signoff/zarth.toml capture_rdff_1``. The test ``capture_bench`` runs the same cases through ``capture_deck`` of ``benches/rdff/rdff.py`` at tt and requires each Q within 5 mV of the bench's, on the cell as drawn and on a copy whose feedback PMOS is widened to 2.24 um. That copy loses a 0 over a 1 at the fast slew and gives q_error_v of 1.2 V. The test also requires the worst case to be picked in both orders and a run without an old value or without a netlist to be void.
+
+Widths of SAVE and RESTORE
+--------------------------
+
+The bench ``pulse_rdff_1`` (``benches/pulse/pulse_rdff_1.sp``) finds the least SAVE width that overwrites a balloon holding the opposite bit, and the least RESTORE width that flips the loop to the balloon's bit, in both directions. Each step clocks the first bit into the core, saves it with a 3 ns SAVE, turns D and clocks the other bit in, so that SAVE fights the balloon's keeper and RESTORE fights the loop, and the set-up is checked before the pulse under test. That pulse rises at 9 ns with 50 ps edges, so its width at half swing is the width searched. Two nanoseconds after its falling edge A, R, Q and BL must lie within 10% of the written bit's rail and X, B and BLB within 10% of the other. Each width is bisected in one ngspice process between 0.06 ns and 4.06 ns, both ends first and then 12 halvings, so the result lies within 1 ps of the last width that failed. A bracket whose ends both write or both fail, ends in the wrong sense, or a broken set-up stop the run without a figure. save_min_ns and restore_min_ns are the slower direction of each, and the locked rows ask at most 1.0 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1p20V_25C
+     - ss_1p08V_125C
+   * - SAVE, 1 over 0
+     - 0.286 ns
+     - 0.504 ns
+   * - SAVE, 0 over 1
+     - 0.374 ns
+     - 0.556 ns
+   * - save_min_ns
+     - 0.374 ns
+     - 0.556 ns
+   * - RESTORE to 1
+     - 0.468 ns
+     - 0.714 ns
+   * - RESTORE to 0
+     - 0.185 ns
+     - 0.292 ns
+   * - restore_min_ns
+     - 0.468 ns
+     - 0.714 ns
+
+The figures are those of ``signoff sim signoff/zarth.toml pulse_rdff_1``. The test ``pulse_bench`` repeats each width at ss with single transients at 0.95 and 1.05 times it, which must fail and write, checks that the slower direction is picked in both orders on two copies of the netlist with narrowed stack devices, and refuses brackets whose ends both write or both fail, swapped ends, and an upper end two steps short of the found width. SAVE and RESTORE pulses in a sleep sequence must be at least these widths at the slow corner.
 
 SAVE and RESTORE
 ----------------
@@ -457,7 +431,7 @@ A double-exponential current with a rise constant of 10 ps and a fall constant o
      - 96.99 fC
      - 48.30 fC
 
-The least figure is a 1 on A at both corners, 42.6 fC at tt and 37.7 fC at ss on the extracted cell, so every static node of the core keeps the 10 fC target with room. The plan's schematic figures for that state are 16.5 fC at tt and 12.8 fC at ss. The command compares them with its own figures within a ratio of 1/1.4 to 1.4, which separates a factor of 2. The schematic reads 1.39 times at tt and 1.45 times at ss, so the ss comparison is a listed miss, because the wider RESTORE stack adds its drains to A. The comparison is meant for the schematic, and on the extracted cell, whose layout capacitance raises every critical charge, both corners are listed misses. The plan's runs are not kept, so the cause of the difference at tt is not known.
+The least figure is a 1 on A at both corners, 42.6 fC at tt and 37.7 fC at ss on the extracted cell, so every static node of the core keeps the 10 fC target with room. The bisection of A holding 1 is repeated at each corner by a second simulation, two single strikes at 0.95 and 1.05 times the bisected charge, which must hold and flip. At tt on the extracted cell the single strikes also refuse a charge twice and half the bisected one, both of whose strikes flip and hold alike.
 
 Strikes on the control complements
 ----------------------------------

@@ -12,7 +12,7 @@ Each cell is written as a stick file (cells/NAME.stick) and drawn by zarthgen, a
 | zarth_tap | row-end NWell and substrate tie | VDD, VSS | drawn, DRC and LVS clean, rail-leakage bench |
 | zarth_fill_1 | one-site filler | VDD, VSS | drawn, DRC and LVS clean, rail-leakage bench |
 | zarth_hdrsw_x4 | PMOS header from TVDD to the VDD rail, off while SLEEP is high | SLEEP, TVDD, VDD, VSS | drawn in an always-on island, DRC and LVS clean, switch_dc bench met at both corners |
-| zarth_rdff_1 | falling-edge D flip-flop with a balloon latch on TVDD and TVSS | D, CLK, SAVE, RESTORE, Q, TVDD, TVSS, VDD, VSS | drawn on two always-on islands, DRC and LVS clean, capture, critical charge and restore checked after extraction, characterised at both corners with setup, hold and pulse widths |
+| zarth_rdff_1 | falling-edge D flip-flop with a balloon latch on TVDD and TVSS | D, CLK, SAVE, RESTORE, Q, TVDD, TVSS, VDD, VSS | drawn on two always-on islands, DRC and LVS clean, capture, critical charge and restore checked after extraction, characterised at both corners with setup, hold and pulse widths; sleep current and area above their limits until the mixed redraw |
 
 The cells of the plan that are not drawn yet, and every figure that is not met, are listed in signoff/pending.
 
@@ -48,12 +48,12 @@ signoff/zarth.toml configures the library and includes the locked specification,
 |---|---|
 | gen/ | zarthgen sources and unit tests |
 | char/ | zarthchar sources and unit tests, corners.json, cells.json, the specify generator |
-| tech/ | template.json, the row template |
+| tech/ | template.json, the row template with its island, short island and mixed plans |
 | rules/ | hardening.json, the hardening rules and the redundant storage pairs |
 | cells/ | NAME.stick and NAME.spice |
 | lef/, lib/, verilog/ | committed views |
 | blocks/shiftreg16/ | the routed block: structural Verilog, OpenROAD Tcl, the via-stack script and the stream to GDS |
-| signoff/ | zarth.toml, zarth.limits.toml, pending |
+| signoff/ | zarth.toml, zarth.limits.toml, pending, and header_study.toml and mixed_test.toml for cells that are never released |
 | cells/sizing/ | sizing targets of the switches, for the decks that zarthgen writes |
 | benches/leak/ | rail-leakage benches of zarth_tap and zarth_fill_1 |
 | benches/switch_dc/ | drop and off-leakage bench of zarth_hdrsw_x4 |
@@ -61,7 +61,9 @@ signoff/zarth.toml configures the library and includes the locked specification,
 | benches/rdff/ | capture, critical-charge, restore and strike checks of zarth_rdff_1 |
 | benches/retention/, benches/hold/, benches/sleep_cycle/ | the retention, hold and sleep-cycle benches of zarth_rdff_1 behind zarth_hdrsw_x4 |
 | benches/dynamic/ | the clock-high limit of zarth_rdff_1 |
+| benches/sleep_leak/ | the TVDD current of zarth_rdff_1 in sleep for each stored bit, split by device group |
+| benches/pulse/, benches/capture/ | the least SAVE and RESTORE widths and the capture cases of zarth_rdff_1 |
 | benches/review/ | decks that checked the cases of the second review |
-| tests/cases/ | inputs that the tests use |
+| tests/cases/ | inputs that the tests use, among them the mixed test cell zarth_mixed_inv (tests/cases/mixed/) |
 | tests/faults/ | deliberate test bugs, planted by the sign-off's [[fault]] entries |
 | doc/ | the reference manual: template.rst, generator.rst, switches.rst, rdff.rst, retention.rst, block.rst, characterisation.rst, design_review.rst, budget.rst |

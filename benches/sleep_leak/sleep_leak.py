@@ -131,7 +131,8 @@ def group_of(stack):
         return "complement"
     if outputs == {"clkb"} and gates == {"clk"}:
         return "clock"
-    if outputs and outputs <= CORE and gates <= CORE | {"clk", "clkb"}:
+    # the inverter on B is cut while RESTORE is high
+    if outputs and outputs <= CORE and gates <= CORE | {"clk", "clkb", "restore", "restoreb"}:
         return "core"
     raise BenchError(f"cannot classify {names}: channel on {' '.join(sorted(outputs)) or 'rails only'}, "
                      f"gates on {' '.join(sorted(gates))}")

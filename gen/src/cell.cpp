@@ -252,14 +252,15 @@ private:
             along.push_back({column, ring_track, metal1});
         terminal("TVDD", along);
 
-        // the bare top side takes contacts under short pads where it runs far from a strapped side (LU.d)
+        // the bare top side takes contacts under short pads where it runs far from a strapped side (LU.d).
+        // A pad lies between two tracks, so every wire keeps the spacing from it, TVDD's too, to leave no notch
         const Coord y_top = (inner.y2 + outer.y2) / 2;
         const Coord pad = snap((tech_.rule("metal1_min_area") * 1000 + tech_.m1_wire - 1) / tech_.m1_wire / 2 + grid);
         const int reach = place.strap_right ? place.last - tech_.ptap_pad_pitch : place.last;
         for (int column = place.first + tech_.ptap_pad_pitch + 1; column < reach; column += tech_.ptap_pad_pitch) {
             const Coord x = tech_.column_x(column);
             contact(x, y_top);
-            add("Metal1", {x - pad, y_top - wire, x + pad, y_top + wire}, "TVDD");
+            layout_.shapes.push_back({tech_.layer("Metal1"), {x - pad, y_top - wire, x + pad, y_top + wire}, "TVDD", true});
         }
 
         // pSD over the inside of the ring, clear of the ntap

@@ -61,6 +61,7 @@ struct Shape {
     Layer layer;
     Rect box;
     std::string net; // empty for shapes of no net
+    bool apart = false; // every wire keeps the spacing from it, its own net's too
 };
 
 struct Label {

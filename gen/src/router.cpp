@@ -197,12 +197,13 @@ int GridRouter::tracks() const { return graph_->tracks; }
 
 void GridRouter::add_obstacle(const Shape& shape)
 {
+    const std::string net = shape.apart ? "" : shape.net;
     if (shape.layer == graph_->tech.layer("Metal1"))
-        graph_->metal1_shapes.push_back({shape.box, shape.net});
+        graph_->metal1_shapes.push_back({shape.box, net});
     else if (shape.layer == graph_->tech.layer("Metal2"))
-        graph_->metal2_shapes.push_back({shape.box, shape.net});
+        graph_->metal2_shapes.push_back({shape.box, net});
     else if (shape.layer == graph_->tech.layer("Via1"))
-        graph_->via_shapes.push_back({shape.box, shape.net});
+        graph_->via_shapes.push_back({shape.box, net});
 }
 
 namespace {

@@ -14,14 +14,14 @@ xmp X A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 * t2, x into b while clk is low
 xt2n B CLKB X TVSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 xt2p B CLK X VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-* unloaded inverter b to r, cut while restore is high
-xrn1 R RESTOREB RN TVSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-xrn2 RN B VSS TVSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-xrp1 R RESTORE RP VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-xrp2 RP B VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-* feedback switch, r into a while clk is low
-xfn A CLKB R TVSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-xfp A CLK R VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+* unloaded inverter b to r
+xrn R B VSS TVSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+xrp R B VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+* feedback switch, r into a while clk is low, cut while restore is high
+xfn A CLKB F1 TVSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+xfnc F1 RESTOREB R TVSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+xfp A CLK F2 VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+xfpc F2 RESTORE R VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 * output inverter b to q
 xqn Q B VSS TVSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 xqp Q B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1

@@ -166,7 +166,7 @@ def capture_deck(corner, netlist, include, new, slew_ns, load_pf):
     ramp = slew_ns / 0.6
     rise_old = 1.0
     fall_old = rise_old + ramp + 2.0
-    d_change = fall_old + ramp + 1.0
+    d_change = fall_old + ramp + 6.0
     rise_new = d_change + 2.0
     fall_new = rise_new + ramp + 2.0
     read = fall_new + ramp + 10.0

@@ -106,7 +106,7 @@ A second review of the plan and the specification sent five cases (S1 to S5), fo
    * - R12
      - a pass-device SAVE switch puts R and its balloon node one gate length apart
      - SAVE and RESTORE are clocked inverters on TVDD and TVSS, and the redundant pairs live in ``rules/hardening.json``
-     - zarthgen refuses a cell whose redundant pairs come closer than 1.5 um (``[hardening]`` unit tests, and the drawn zarth_rdff_1). The plan's pairs A with R and X with B are joined by the feedback switch and by T2, whose two diffusions no spacing can part, so the rules exempt exactly those two diffusions of one device (``one_device``). The hardening deck and its faults are pending: ``plan:rules:hardening``, ``plan:fault:open_guard_ring``, ``plan:fault:close_redundant_nodes``
+     - zarthgen refuses a cell whose redundant pairs come closer than 1.5 um (``[hardening]`` unit tests, and the drawn zarth_rdff_1). The plan's pair X with B is joined by T2, whose two diffusions no spacing can part, so the rules exempt exactly those two diffusions of one device (``one_device``). Since the redraw the feedback path from R to A holds two devices in series and is broken into two rows, so A and R keep the full spacing. The hardening deck and its faults are pending: ``plan:rules:hardening``, ``plan:fault:open_guard_ring``, ``plan:fault:close_redundant_nodes``
    * - R13
      - nothing checks that an isolation cell draws no current from a floating input
      - an isolation bench with A swept and ISO high, and the fault isolation_input_inverter
@@ -119,3 +119,37 @@ A second review of the plan and the specification sent five cases (S1 to S5), fo
      - control-node strikes in states that nothing can corrupt never bracket
      - bisect only where the opened path joins opposite levels, and run every other state once at 100 fC
      - pending with the seu bench: ``plan:bench:seu``
+
+Review of the mixed retention cell
+----------------------------------
+
+The first drawn zarth_rdff_1 drew as much current asleep as awake at ss, so the plan made every retention cell a mixed cell, sized its always-on part for sleep leakage and set limits for sleep current, area, capture and the SAVE and RESTORE widths. A review of that change found five more faults (R16 to R20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 30 36
+
+   * - Finding
+     - Fault
+     - Fix
+     - Covered by
+   * - R16
+     - the sleep-current limit at tt ignored gate tunnelling, which is about three quarters of the floor
+     - limits of 0.15 nA at tt and 0.60 nA at ss, and the clock inverter on the gated rails
+     - the bench ``sleep_leak_rdff_1`` splits the TVDD current into channel, gate and junction current for each device group (test ``sleep_leak_bench``). The redrawn cell has its clock inverter and T1 in the core and meets both rows (SLEEP_TT nA at tt, SLEEP_SS nA at ss)
+   * - R17
+     - T1's PMOS in the island keeps a large junction current, and in the core well an always-on D at the supply forward-biases its drain
+     - D is low through every sleep, the block flow refuses a retention cell whose D comes from an always-on cell other than an isolation cell, and the loop is cut while RESTORE is high
+     - T1 and the clock inverter lie in the core's NWell on VDD. The datasheet states the rule (flip-flop page), the block flow's check refuses an always-on driver (test ``block_cases``), and the feedback switch is cut while RESTORE is high, so that a narrow RESTORE stack restores in RESTORE_SS ns at ss (``pulse_rdff_1``)
+   * - R18
+     - the sleep-current bench held D at its best case
+     - with the rule of R17, D at 0 V is the only sleep state
+     - ``sleep_leak_rdff_1`` holds VDD and D at 0 V
+   * - R19
+     - zarth_fill_1 joins VVSS to the substrate in footer-gated rows
+     - zarth_fill_1 carries no substrate tie, and the block flow refuses a substrate-tied cell in a footer-gated row
+     - not fixed yet: zarth_fill_1 still carries a ptap under its VSS rail, and the block has no footer-gated region. It is fixed with the footer-gated region: ``plan:review:fill_substrate_tie``, ``plan:cell:zarth_ftrsw_x4``, ``plan:block:shiftreg16``
+   * - R20
+     - the area limit did not fit the template, because always-on NMOS beside a full island take too much PWell
+     - a limit of 180 um2, and a short island form with the always-on NMOS under it
+     - the short island and the mixed plan are template rules (``[template]`` rules short_island_*, mixed_gap, mixed_nbulay, each with a case 5 nm past its limit) and are drawn in the mixed test cell (test ``mixed_cell``, drc, lvs and abutment beside zarth_inv_1). The redrawn zarth_rdff_1 is 59 sites, 178.4 um2 by its LEF size (test ``cell_area``). The sign-off judges the row on the layout's bounding box, which the NWell overhang makes 6.91 um tall, so the row stands in a 'tool:' row of ``signoff/pending``

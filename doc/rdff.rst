@@ -1,7 +1,7 @@
 Retention flip-flop
 ===================
 
-zarth_rdff_1 is a D flip-flop that captures on the falling edge of CLK and keeps its bit through sleep in a balloon latch on the always-on supply. The core runs on the gated rails VDD and VSS. The local clock inverter, the SAVE and RESTORE paths with their complement inverters, and the balloon run on TVDD and TVSS. Every PMOS body is on TVDD and every NMOS body on TVSS. The schematic is ``cells/zarth_rdff_1.spice``.
+zarth_rdff_1 is a D flip-flop that captures on the falling edge of CLK and keeps its bit through sleep in a balloon latch on the always-on supply. It is a mixed cell. The core, with the local clock inverter and T1, runs on the gated rails VDD and VSS and has its PMOS in an NWell on VDD, so that in sleep the core's well falls with VVDD and no core junction is left reverse-biased against TVDD. The SAVE and RESTORE paths, their complement inverters and the balloon run on TVDD and TVSS in one short TVDD island. Every NMOS body is on TVSS. The schematic is ``cells/zarth_rdff_1.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -40,9 +40,9 @@ zarth_rdff_1 is a D flip-flop that captures on the falling edge of CLK and keeps
 Core
 ----
 
-The core follows the proposed master-slave flip-flop of "A Master-Slave Flip Flop for Low Voltage Systems with Improved Power-Delay Product" (section III, Previous Designs, and its Figure 4). A transmission gate T1 passes D into node A while CLK is high, and the master inverter drives X from A. A second transmission gate T2 passes X into B while CLK is low. A single clocked switch closes the loop from the slave back into A, and a local inverter makes CLKB from CLK.
+The core follows the proposed master-slave flip-flop of "A Master-Slave Flip Flop for Low Voltage Systems with Improved Power-Delay Product" (section III, Previous Designs, and its Figure 4). A transmission gate T1 passes D into node A while CLK is high, and the master inverter drives X from A. A second transmission gate T2 passes X into B while CLK is low. A clocked switch closes the loop from the slave back into A, and a local inverter makes CLKB from CLK.
 
-Two changes are made to the paper's circuit. The feedback is taken from R, the output of an inverter on B that drives nothing else, and Q has its own inverter on B. With feedback from the Q pin, a load on Q overwrites a value that has just been captured. The feedback switch is complementary (an NMOS gated by CLKB beside a PMOS gated by CLK), so that A is held at the full level in both states. Its PMOS is narrow because it turns on as CLK falls, before CLKB rises and while R still holds the old value, and a wide one lets an old 1 on R overwrite a captured 0. The core has fourteen transistors. All lengths are 0.13 um.
+Three changes are made to the paper's circuit. The feedback is taken from R, the output of an inverter on B that drives nothing else, and Q has its own inverter on B, because a load on the Q pin would overwrite a value that has just been captured. The feedback switch is complementary (an NMOS gated by CLKB beside a PMOS gated by CLK), so that A is held at the full level in both states. Its PMOS is narrow because it turns on as CLK falls, before CLKB rises and while R still holds the old value. Each half of the switch has a second device in series, gated by RESTOREB and RESTORE, so that the loop is cut while RESTORE is high and RESTORE charges A alone. The two halves are broken into two rows between their devices, so that the diffusions of A and R keep the redundant-pair spacing. The core has eighteen transistors. All lengths are 0.13 um.
 
 .. list-table::
    :header-rows: 1
@@ -51,49 +51,67 @@ Two changes are made to the paper's circuit. The feedback is taken from R, the o
      - Nets
      - NMOS width
      - PMOS width
-     - Supply
    * - clock inverter
      - CLK to CLKB
      - 0.74 um
-     - 1.07 um
-     - TVDD, TVSS
+     - 0.30 um
    * - T1
      - D to A, on while CLK is high
      - 0.74 um
-     - 1.07 um
-     -
+     - 0.30 um
    * - master inverter
      - A to X
      - 0.74 um
-     - 1.07 um
-     - VDD, VSS
+     - 1.12 um
    * - T2
      - X to B, on while CLK is low
      - 0.74 um
-     - 1.07 um
-     -
+     - 1.12 um
    * - feedback inverter
      - B to R
      - 0.74 um
-     - 1.07 um
-     - VDD, VSS
-   * - feedback switch
-     - R to A, on while CLK is low
-     - 0.74 um
      - 0.30 um
-     -
+   * - feedback switch
+     - R to A, on while CLK is low and RESTORE is low
+     - 0.74 um and 0.74 um in series
+     - 0.30 um and 0.30 um in series
    * - output inverter
      - B to Q
      - 0.74 um
-     - 1.07 um
-     - VDD, VSS
+     - 1.12 um
 
 While CLK is high, A follows D and B holds the last bit on its own capacitance. When CLK falls, T1 turns off, T2 passes X into B, and the feedback switch closes the loop A, X, B, R. Q then equals the bit that D had at the edge. The loop is static while CLK is low, and B is a dynamic node while CLK is high.
+
+The clock inverter's PMOS is narrow to keep the load on CLK low. On the schematic, PMOS of 0.50, 0.74 and 1.12 um gave no faster CLK-to-Q delay at either corner (the fall delay grew by up to 14 percent at tt).
 
 Balloon
 -------
 
-The balloon is a pair of cross-coupled inverters (0.50 um NMOS and PMOS) with BL holding the bit of A and BLB its complement. SAVE is a clocked inverter from R into BLB, and RESTORE is a clocked inverter from BLB into A. Each is a stack of two PMOS and two NMOS, with the inner devices gated by the data and the outer devices gated by SAVE or RESTORE and by their complements SAVEB and RESTOREB. The SAVE stack is 0.74 um NMOS and the RESTORE stack 1.48 um NMOS, and the PMOS half of each is two stacks of 1.07 um in parallel. One PMOS stack of 1.07 um could neither write a 0 over a 1 into the balloon against its keeper nor restore a 1 into A against the loop, at either corner, and two in parallel do both (the SAVE and RESTORE table below). The complement inverters are 0.74 um NMOS and 1.07 um PMOS on TVDD and TVSS. The clock inverter is on TVDD and TVSS too, so T1 stays off in sleep.
+The balloon holds BL, the bit of A, and BLB, its complement. BL is driven from BLB by an inverter of two fingers, and BLB from BL by a keeper whose NMOS half is cut while SAVE is high, so that the narrow SAVE stack does not have to overpower it. SAVE is a clocked inverter from R into BLB, and RESTORE a clocked inverter from BLB into A. In each stack the devices gated by SAVE, RESTORE and their complements sit next to the output and the data devices next to the rails, so that the drains that A sees do not depend on the balloon's bit. The PMOS half of RESTORE is two stacks in parallel. The complement inverters make SAVEB and RESTOREB on TVDD and TVSS.
+
+Every always-on device sits in the short island (PMOS of at most 0.23 um, NMOS under it of at most 0.44 um, see the template page) and is sized for sleep leakage where it sets no critical charge or write width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - NMOS width
+     - PMOS width
+   * - SAVEB and RESTOREB inverters
+     - 0.30 um
+     - 0.22 um
+   * - SAVE stack, R into BLB
+     - 0.30 um and 0.30 um in series
+     - 0.22 um and 0.22 um in series
+   * - RESTORE stack, BLB into A
+     - 0.30 um and 0.30 um in series
+     - two stacks of 0.22 um and 0.22 um in series
+   * - balloon inverter, BLB to BL
+     - two fingers of 0.30 um
+     - two fingers of 0.22 um
+   * - balloon keeper, BL to BLB
+     - 0.30 um and 0.30 um in series, cut while SAVE is high
+     - 0.22 um
 
 SAVE and RESTORE are held low in normal operation, and Liberty and the logic check take them as low. A sleep follows the sequence below.
 
@@ -107,7 +125,7 @@ SAVE and RESTORE are held low in normal operation, and Liberty and the logic che
      - stop CLK low
      - the loop is static
    * - 2
-     - pulse SAVE
+     - pulse SAVE for at least save_min_ns
      - the core is copied into the balloon
    * - 3
      - raise SLEEP
@@ -119,11 +137,13 @@ SAVE and RESTORE are held low in normal operation, and Liberty and the logic che
      - lower SLEEP
      - VDD recovers above 95% of the supply
    * - 6
-     - pulse RESTORE
+     - pulse RESTORE for at least restore_min_ns
      - A, X, B and Q take the balloon's value
    * - 7
      - restart CLK
      - normal operation
+
+D must be low through every sleep. It is driven from the gated domain, or through an isolation cell (zarth_isolo_1) that clamps it to 0 while ISO is high. An always-on D at the supply would forward-bias the drain of T1's PMOS into the collapsed core well. The block flow refuses a retention cell whose D comes from an always-on cell other than an isolation cell (see the block page).
 
 Clock-high limit
 ----------------
@@ -155,7 +175,7 @@ In sleep only TVDD feeds the cell. The bench ``sleep_leak_rdff_1`` (``benches/sl
 
 The bench splits the current by the devices that draw it. It groups the transistors by their connections (stacks joined through unnamed nets, classed by their output and gate nets), so that the same split runs on the schematic and on the extracted cell. Each device's current into its terminals on TVDD or on a net within 10% of it is read from the kit model's operating point and sorted into gate current (tunnelling through the oxide), junction current (drain and source leakage into the body, with gate-induced and avalanche current) and channel current (the rest). Capacitors carry nothing at DC, so the parts add up to the TVDD current, and the bench fails when they are more than 1% apart. The test ``sleep_leak_bench`` compares the total with the sum of its parts and with a sum of single kit transistors at their sleep levels (within 0.75 to 1.33 at ss), and refuses the worse bit picked out of order, each window just past its limit and every missing or garbled input.
 
-The cell as drawn has every PMOS body on TVDD, the core's too. The table gives the split in nA from ``signoff sim signoff/zarth.toml sleep_leak_rdff_1`` on the extracted cell.
+The table gives the split in nA from ``signoff sim signoff/zarth.toml sleep_leak_rdff_1`` on the extracted cell. The clock inverter and T1 sit in the core, whose well falls with VDD, so they draw nothing from TVDD, and the core's share is the gate current of the feedback NMOS that RESTOREB holds on.
 
 .. list-table::
    :header-rows: 1
@@ -166,64 +186,59 @@ The cell as drawn has every PMOS body on TVDD, the core's too. The table gives t
      - ss, stored 0
      - ss, stored 1
    * - balloon
-     - 0.051
-     - 0.051
-     - 0.262
-     - 0.262
-   * - SAVE stack
-     - 0.021
-     - 0.063
-     - 0.052
-     - 0.957
-   * - RESTORE stack
-     - 0.037
-     - 0.071
-     - 0.379
-     - 1.019
-   * - SAVEB and RESTOREB inverters
-     - 0.061
-     - 0.061
-     - 0.244
-     - 0.244
-   * - clock inverter
-     - 0.030
-     - 0.030
-     - 0.122
-     - 0.122
-   * - core
-     - 0.027
-     - 0.027
-     - 1.075
-     - 1.067
-   * - of all groups, channel
-     - 0.105
-     - 0.211
-     - 0.803
-     - 1.531
-   * - of all groups, gate
-     - 0.122
-     - 0.091
      - 0.031
-     - 0.024
+     - 0.031
+     - 0.152
+     - 0.131
+   * - SAVE stack
+     - 0.004
+     - 0.009
+     - 0.012
+     - 0.060
+   * - RESTORE stack
+     - 0.009
+     - 0.018
+     - 0.069
+     - 0.116
+   * - SAVEB and RESTOREB inverters
+     - 0.013
+     - 0.013
+     - 0.070
+     - 0.070
+   * - core
+     - 0.016
+     - 0.016
+     - 0.003
+     - 0.003
+   * - of all groups, channel
+     - 0.035
+     - 0.048
+     - 0.218
+     - 0.292
+   * - of all groups, gate
+     - 0.039
+     - 0.039
+     - 0.009
+     - 0.010
    * - of all groups, junction
      - 0.000
-     - 0.001
-     - 1.298
-     - 2.115
+     - 0.000
+     - 0.079
+     - 0.078
    * - total
-     - 0.228
-     - 0.303
-     - 2.132
-     - 3.670
+     - 0.074
+     - 0.087
+     - 0.306
+     - 0.380
 
-At tt the larger part is gate current, about 15 pA for each 1.07 um PMOS that is on, and the core's share is the gate current of the devices that CLKB drives. At ss the junctions dominate: the core PMOS drains on TVDD draw 1.07 nA, and a stored 1 leaves the wide SAVE and RESTORE stacks with a P+ diffusion at 0 V in the island. The worse bit is stored 1 at both corners, 0.303 nA at tt and 3.67 nA at ss, so ``sleep_leak_rdff_1_tt`` and ``sleep_leak_rdff_1_ss`` miss by factors of 2.0 and 6.1 and stand in ``signoff/pending`` until the cell is redrawn with its core in an NWell on VDD.
+The worse bit is stored 1 at both corners, 0.087 nA at tt and 0.380 nA at ss, within the rows ``sleep_leak_rdff_1_tt`` (0.15 nA) and ``sleep_leak_rdff_1_ss`` (0.60 nA) and above their stretch figures. The first drawn cell, with every PMOS body on TVDD and unit-width SAVE, RESTORE, complement and clock devices on TVDD, drew 0.303 nA at tt and 3.67 nA at ss for a stored 1, of which 1.07 nA at ss was the junction current of its core PMOS drains.
 
 Layout
 ------
 
-The cell is 119 sites wide (57.12 um by 6.30 um, 359.9 um2) and holds two TVDD islands. The first holds the core PMOS and the clock inverter's PMOS, the second the SAVE and RESTORE stacks, their complement inverters and the balloon's PMOS. The NMOS of each group lie in the PWell to the right of its island, inside the ptap ring, which ties the substrate to TVSS and closes along track 1, so no substrate tie touches the VSS rail. Both islands and the ptap ring are guard rings of 0.36 um, closed on all four sides, as ``rules/hardening.json`` asks. The template page gives the well plan, and ``cells/zarth_rdff_1.stick`` the device rows.
+The cell is 59 sites wide (28.32 um by 6.30 um, 178.4 um2 by its LEF size) and follows the mixed plan of the template page. The short TVDD island lies on the left, with the always-on PMOS in one row inside its ntap ring and the always-on NMOS under it, inside the TVSS ptap ring. The core lies on the right in an NWell on VDD, which reaches the cell's right edge as a logic cell's does, with its NMOS below it above the TVSS ptap strip. No substrate tie touches the VSS rail. The island's PMOS row is ordered so that the RESTORE stacks, and so A, lie next to the core. ``cells/zarth_rdff_1.stick`` gives the device rows.
 
-The storage nodes A, X, B, R, BL and BLB are named on the text layer Storage.text. zarthgen keeps every diffusion of one node of each redundant pair of ``rules/hardening.json`` at least 1.5 um from every diffusion of the other (A with R, X with B, A and R with BL, X and B with BLB, BL with BLB), and refuses the cell otherwise. The feedback switch joins R to A, and T2 joins X to B, through one channel each. No spacing can part the two diffusions of one device, so these two pairs of diffusions are the only ones exempt. They are named under ``one_device`` in the rules.
+The storage nodes A, X, B, R, BL and BLB are named on the text layer Storage.text. zarthgen keeps every diffusion of one node of each redundant pair of ``rules/hardening.json`` at least 1.5 um from every diffusion of the other (A with R, X with B, A and R with BL, X and B with BLB, BL with BLB), and refuses the cell otherwise. T2 joins X to B through one channel, and no spacing can part the two diffusions of one device, so that pair of diffusions is the only one exempt (``one_device`` in the rules). The feedback path from R to A holds two devices in series and is broken into two rows between them, so A and R keep the full spacing.
 
 Checks
 ------

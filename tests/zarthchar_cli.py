@@ -15,8 +15,8 @@ FLOP_LINES = ("ff (IQ, IQN) {", 'clocked_on : "!CLK";', 'next_state : "D";', "cl
               "related_power_pin : TVDD;", "lu_table_template (constraint_2x2) {", "lu_table_template (pulse_2) {")
 FLOP_SPECIFY = ("(negedge CLK => (Q +: D)) = (", "$setuphold(negedge CLK, posedge D, ", "$setuphold(negedge CLK, negedge D, ")
 # two kinds, two bits and a 2 by 2 table for setup and hold, two widths and two bits for the pulses,
-# each in both states of the balloon
-FLOP_SEARCHES = 2 * (2 * 2 * 4 + 2 * 2 * 2)
+# each in every state of the balloon that the cell list names
+FLOP_SEARCHES = 2 * 2 * 4 + 2 * 2 * 2
 SWITCH_LINES = ("switch_cell_type : coarse_grain;", "switch_pin : true;", 'pg_function : "TVDD";',
                 'switch_function : "SLEEP";', "pg_type : internal_power;", "related_power_pin : TVDD;")
 
@@ -51,8 +51,9 @@ def switch_problems(root, lib, work):
     return problems
 
 
-def flop_problems(root, out, corners):
-    """The flip-flop's Liberty lines, its searches and the specify block written from its Liberty."""
+def flop_problems(root, out, corners, states):
+    """The flip-flop's Liberty lines, its searches in the balloon states named, and the specify block written
+    from its Liberty."""
     problems = []
     for corner in corners:
         text = (out / "lib" / f"zarth_{corner}.lib").read_text()
@@ -60,9 +61,14 @@ def flop_problems(root, out, corners):
     searches = out / "char/constraints.csv"
     rows = list(csv.DictReader(searches.open())) if searches.exists() else []
     inside = [float(row["low_ns"]) <= float(row["result_ns"]) <= float(row["high_ns"]) for row in rows]
-    if len(rows) != FLOP_SEARCHES * len(corners) or not all(inside):
+    expected = FLOP_SEARCHES * len(states) * len(corners)
+    if len(rows) != expected or not all(inside):
         problems.append(f"constraints.csv holds {len(rows)} searches, {inside.count(False)} of them outside their "
-                        f"bracket, where {FLOP_SEARCHES * len(corners)} inside were expected")
+                        f"bracket, where {expected} inside were expected")
+    found = sorted({int(row["retained"]) for row in rows})
+    if found != sorted(states):
+        problems.append(f"constraints.csv holds searches in the balloon states {found}, where the cell list names "
+                        f"{sorted(states)}")
     model = root / "verilog" / f"{FLOP}.v"
     lib = out / "lib" / f"zarth_{corners[0]}.lib"
     run = subprocess.run([sys.executable, str(root / "char/specify.py"), "--lib", str(lib), "--out", str(out / "verilog"),
@@ -143,7 +149,9 @@ def main():
                 if SWITCH in cells and lib.exists():
                     problems += switch_problems(root, lib, out / corner)
             if FLOP in cells and not problems:
-                problems += flop_problems(root, out, corners)
+                flop = next(cell for cell in json.loads((cases_dir / case["cells"]).read_text())["cells"]
+                            if cell["name"] == FLOP)
+                problems += flop_problems(root, out, corners, flop["retained_states"])
             if SWITCH in cells:
                 summary = out / "char/switches.csv"
                 rows = list(csv.DictReader(summary.open())) if summary.exists() else []

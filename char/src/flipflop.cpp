@@ -213,7 +213,7 @@ std::string retained_text(const CellSpec& cell, bool retained)
 
 std::vector<bool> retained_states(const CellSpec& cell)
 {
-    return cell.flop.retained_nodes.empty() ? std::vector<bool>{true} : std::vector<bool>{true, false};
+    return cell.flop.retained_nodes.empty() ? std::vector<bool>{true} : cell.flop.retained_states;
 }
 
 std::string constraint_name(Constraint kind)
@@ -473,7 +473,8 @@ std::string flop_capacitance_deck(const Library& library, const Corner& corner, 
         deck << "vdata " << lower(flop.data) << " 0 0\n";
     deck << held_sources(cell, corner, pin);
     deck << dut_line(cell.name, cell.ports);
-    deck << retained_lines(cell, corner, true, ".ic");
+    // the retained latch in the first state that cells.json names
+    deck << retained_lines(cell, corner, retained_states(cell).front(), ".ic");
     deck << ".control\n";
     const double step = max_step(library, 0);
     deck << "tran " << number(step) << "n " << to << " 0 " << number(step) << "n\n";

@@ -23,7 +23,7 @@ struct ConstraintPoint {
     bool retained = true; // the retained latch as cells.json gives it, or the other way round
 };
 
-// both states of the retained latch, or one run where the cell has none
+// the states of the retained latch that cells.json names, or one run where the cell has none
 std::vector<bool> retained_states(const CellSpec& cell);
 
 // ", retained 1" or ", retained 0" for labels and titles, empty where the cell has no retained latch

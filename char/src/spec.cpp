@@ -155,8 +155,8 @@ FlopSpec read_flop(const json& entry, const CellSpec& cell, const std::string& w
 {
     const std::set<std::string> keys = {"name",          "role",           "pg_pins",      "clock",
                                         "data",          "output",         "held",         "related_pins",
-                                        "stored_nodes",  "dynamic_nodes",  "retained_nodes", "pushout",
-                                        "brackets",      "seed_margin"};
+                                        "stored_nodes",  "dynamic_nodes",  "retained_nodes", "retained_states",
+                                        "pushout",       "brackets",       "seed_margin"};
     for (const auto& [key, value] : entry.items())
         if (!keys.count(key))
             throw CharError(where + ": unknown key " + key + " for role flipflop");
@@ -244,6 +244,24 @@ FlopSpec read_flop(const json& entry, const CellSpec& cell, const std::string& w
             if (spec.stored_nodes.count(node))
                 throw CharError(where + ": retained_nodes: " + node + " is a stored node too");
             spec.retained_nodes[node] = level_of(value, where + ": retained_nodes: " + node);
+        }
+    }
+
+    // the states of the retained latch that every run is made in: 1 as retained_nodes gives it, 0 turned
+    if (entry.contains("retained_states") != entry.contains("retained_nodes"))
+        throw CharError(where + (entry.contains("retained_nodes")
+                                     ? ": retained_states is missing, the states of retained_nodes to run in"
+                                     : ": retained_states is given without retained_nodes"));
+    if (entry.contains("retained_states")) {
+        const json& states = entry.at("retained_states");
+        if (!states.is_array() || states.empty() || states.size() > 2)
+            throw CharError(where + ": retained_states must be a list of one or two of 0 and 1, not " + states.dump());
+        for (const auto& value : states) {
+            const bool state = level_of(value, where + ": retained_states: a state");
+            if (std::find(spec.retained_states.begin(), spec.retained_states.end(), state)
+                != spec.retained_states.end())
+                throw CharError(where + ": retained_states: " + value.dump() + " is named twice");
+            spec.retained_states.push_back(state);
         }
     }
 

@@ -44,6 +44,8 @@ struct FlopSpec {
     std::map<std::string, bool> dynamic_nodes; // stored nodes that only their charge holds at this clock level
     // a latch that the held pins cut off from the data path, started in one state (true) or the other
     std::map<std::string, bool> retained_nodes;
+    // the states in which the latch is started, each run in every one of them; true as retained_nodes gives it
+    std::vector<bool> retained_states;
     double pushout = 0.1;                     // growth of the clock to output delay that a constraint allows
     Bracket setup;                            // hand brackets of the searches, ns
     Bracket hold;

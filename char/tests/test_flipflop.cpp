@@ -38,7 +38,7 @@ const char* corners = R"({"index_cell": "sg13g2_inv_1", "corners": [
 const std::string pg = R"("pg_pins": {"VDD": "primary_power", "VSS": "primary_ground", "TVDD": "backup_power", "TVSS": "backup_ground"})";
 const std::string related = R"("related_pins": {"D": ["VDD", "VSS"], "Q": ["VDD", "VSS"], "CLK": ["TVDD", "TVSS"], "SAVE": ["TVDD", "TVSS"], "RESTORE": ["TVDD", "TVSS"]})";
 const std::string rest = R"("stored_nodes": {"a": 1, "x": 0, "b": 0, "r": 1}, "dynamic_nodes": {"b": 1},
-   "retained_nodes": {"bl": 1, "blb": 0}, "pushout": 0.1,
+   "retained_nodes": {"bl": 1, "blb": 0}, "retained_states": [0], "pushout": 0.1,
    "brackets": {"setup": [-0.5, 1.5], "hold": [-0.5, 0.5], "pulse": [0.01, 2.0]}, "seed_margin": 0.5)";
 
 std::string flop(const std::string& body, const std::string& library = R"("constraint_slews": [0, 1], )")
@@ -124,6 +124,7 @@ TEST_CASE("a flip-flop entry is read, and a missing or garbled key refused", "[s
     CHECK(read.stored_nodes.at("x") == false);
     CHECK(read.dynamic_nodes.at("b") == true);
     CHECK(read.retained_nodes == std::map<std::string, bool>{{"bl", true}, {"blb", false}});
+    CHECK(read.retained_states == std::vector<bool>{false});
     CHECK(read.pulse.high == 2.0);
     CHECK(library.constraint_slews == std::vector<std::size_t>{0, 1});
 
@@ -167,6 +168,20 @@ TEST_CASE("a flip-flop entry is read, and a missing or garbled key refused", "[s
          "retained_nodes: a is a stored node too"},
         {pg + ", " + clock + pins + related + R"(, "stored_nodes": {"a": 1}, "retained_nodes": {"bl": 2}, "pushout": 0.1, "brackets": {"setup": [-0.5, 1.5], "hold": [-0.5, 0.5], "pulse": [0.01, 2.0]}, "seed_margin": 0.5)",
          "retained_nodes: bl must be 0 or 1"},
+        {pg + ", " + clock + pins + related + R"(, "stored_nodes": {"a": 1}, "retained_nodes": {"bl": 1, "blb": 0}, "pushout": 0.1, "brackets": {"setup": [-0.5, 1.5], "hold": [-0.5, 0.5], "pulse": [0.01, 2.0]}, "seed_margin": 0.5)",
+         "retained_states is missing"},
+        {pg + ", " + clock + pins + related + R"(, "stored_nodes": {"a": 1}, "retained_states": [1], "pushout": 0.1, "brackets": {"setup": [-0.5, 1.5], "hold": [-0.5, 0.5], "pulse": [0.01, 2.0]}, "seed_margin": 0.5)",
+         "retained_states is given without retained_nodes"},
+        {pg + ", " + clock + pins + related + R"(, "stored_nodes": {"a": 1}, "retained_nodes": {"bl": 1, "blb": 0}, "retained_states": 1, "pushout": 0.1, "brackets": {"setup": [-0.5, 1.5], "hold": [-0.5, 0.5], "pulse": [0.01, 2.0]}, "seed_margin": 0.5)",
+         "retained_states must be a list of one or two of 0 and 1, not 1"},
+        {pg + ", " + clock + pins + related + R"(, "stored_nodes": {"a": 1}, "retained_nodes": {"bl": 1, "blb": 0}, "retained_states": [], "pushout": 0.1, "brackets": {"setup": [-0.5, 1.5], "hold": [-0.5, 0.5], "pulse": [0.01, 2.0]}, "seed_margin": 0.5)",
+         "retained_states must be a list of one or two of 0 and 1, not []"},
+        {pg + ", " + clock + pins + related + R"(, "stored_nodes": {"a": 1}, "retained_nodes": {"bl": 1, "blb": 0}, "retained_states": ["bl"], "pushout": 0.1, "brackets": {"setup": [-0.5, 1.5], "hold": [-0.5, 0.5], "pulse": [0.01, 2.0]}, "seed_margin": 0.5)",
+         "retained_states: a state must be 0 or 1, not \"bl\""},
+        {pg + ", " + clock + pins + related + R"(, "stored_nodes": {"a": 1}, "retained_nodes": {"bl": 1, "blb": 0}, "retained_states": [0.5], "pushout": 0.1, "brackets": {"setup": [-0.5, 1.5], "hold": [-0.5, 0.5], "pulse": [0.01, 2.0]}, "seed_margin": 0.5)",
+         "retained_states: a state must be 0 or 1, not 0.5"},
+        {pg + ", " + clock + pins + related + R"(, "stored_nodes": {"a": 1}, "retained_nodes": {"bl": 1, "blb": 0}, "retained_states": [0, 0], "pushout": 0.1, "brackets": {"setup": [-0.5, 1.5], "hold": [-0.5, 0.5], "pulse": [0.01, 2.0]}, "seed_margin": 0.5)",
+         "retained_states: 0 is named twice"},
     };
     for (std::size_t k = 0; k < bad.size(); ++k) {
         INFO(bad[k].first);
@@ -195,6 +210,42 @@ TEST_CASE("a flip-flop entry is read, and a missing or garbled key refused", "[s
             CHECK_THAT(std::string(error.what()), ContainsSubstring(library_bad[k].second));
         }
     }
+}
+
+TEST_CASE("the retained latch is started in the states that the entry names, and only in those", "[flipflop]")
+{
+    const std::string good_corners = write("corners.json", corners);
+    Library library = schematic_library();
+    const Corner corner = typical();
+    const CellSpec one = rdff(library);
+    CHECK(retained_states(one) == std::vector<bool>{false});
+    CHECK(retained_text(one, false) == ", retained 0");
+
+    // every deck of the cell starts the latch turned from retained_nodes: bl low and blb high
+    const std::string arc = clock_arc_deck(library, corner, "cell.spice", one, true, 0.0186, 0.001, false);
+    CHECK_THAT(arc, ContainsSubstring(".ic v(xdut.bl)=0\n"));
+    CHECK_THAT(arc, ContainsSubstring(".ic v(xdut.blb)=1.2\n"));
+    const std::string capacitance = flop_capacitance_deck(library, corner, "cell.spice", one, "D");
+    CHECK_THAT(capacitance, ContainsSubstring(".ic v(xdut.bl)=0\n"));
+    CHECK_THAT(capacitance, ContainsSubstring(".ic v(xdut.blb)=1.2\n"));
+
+    const auto replaced = [](std::string text, const std::string& from, const std::string& to) {
+        const std::size_t at = text.find(from);
+        REQUIRE(at != std::string::npos);
+        return text.replace(at, from.size(), to);
+    };
+    const std::string both = replaced(good_body(), R"("retained_states": [0])", R"("retained_states": [1, 0])");
+    const Library two = read_library(good_corners, write("both.json", flop(both)));
+    CHECK(retained_states(two.cells.front()) == std::vector<bool>{true, false});
+    CellSpec first = rdff(two);
+    CHECK_THAT(flop_capacitance_deck(library, corner, "cell.spice", first, "D"), ContainsSubstring(".ic v(xdut.bl)=1.2\n"));
+
+    // a cell without a retained latch runs once, with no initial condition
+    const std::string none = replaced(good_body(), R"("retained_nodes": {"bl": 1, "blb": 0}, "retained_states": [0], )", "");
+    CellSpec plain = rdff(read_library(good_corners, write("none.json", flop(none))));
+    CHECK(retained_states(plain) == std::vector<bool>{true});
+    CHECK(retained_text(plain, true).empty());
+    CHECK(clock_arc_deck(library, corner, "cell.spice", plain, true, 0.0186, 0.001, true).find(".ic") == std::string::npos);
 }
 
 TEST_CASE("the pulse width and constraint that serve every state are the largest, whatever the order", "[flipflop]")

@@ -20,7 +20,8 @@ SLEW_INDEX = 0
 LOAD_INDEX = 6
 WINDOW = (0.74, 1.35)
 BALLOON_LOAD_INDEX = 1
-BALLOON_AGREEMENT = 0.02
+BALLOON_AGREEMENT = 0.01
+TABLE_AGREEMENT = 0.02
 LEAK_STATE = "CLK&D&!RESTORE&!SAVE"
 LEAK_FACTOR = 1.35
 LEAK_WINDOW_NS = (200, 300)
@@ -156,16 +157,18 @@ def hand_values(netlist, work):
     q_down = device(netlist, devices, n, "b", ("Q", "VSS"))
     pass_up = device(netlist, devices, p, "CLK", ("b", "x"))
     pass_down = device(netlist, devices, n, "clkb", ("b", "x"))
-    clock_up = device(netlist, devices, p, "CLK", ("clkb", "TVDD"))
+    clock_up = device(netlist, devices, p, "CLK", ("clkb", "VDD"))
     master_up = device(netlist, devices, p, "a", ("x", "VDD"))
     master_down = device(netlist, devices, n, "a", ("x", "VSS"))
 
-    # node capacitances: wiring, and the gates on the node simulated alone
-    stored = {"D": 0, "a": 0, "x": VDD, "b": VDD, "r": 0, "TVDD": VDD, "TVSS": 0, "VDD": VDD, "VSS": 0}
-    c_clock = gate_charge(kit, "clk_gates", gated(devices, "CLK"), "CLK",
-                          {net: stored[net] for net in ("D", "a", "x", "b", "r", "TVDD", "TVSS")}, {"clkb"})
-    c_clkb = gate_charge(kit, "clkb_gates", gated(devices, "clkb"), "clkb",
-                         {net: stored[net] for net in ("D", "a", "x", "b", "r", "TVDD", "TVSS")}, set())
+    # node capacitances: wiring, and the gates on the node simulated alone; f1 and f2 join the feedback switch to
+    # its RESTORE cut, which is on, so they sit at r
+    stored = {"D": 0, "a": 0, "x": VDD, "b": VDD, "r": 0, "f1": 0, "f2": 0, "TVDD": VDD, "TVSS": 0, "VDD": VDD,
+              "VSS": 0}
+    core = ("D", "a", "x", "b", "r", "f1", "f2", "TVDD", "TVSS", "VDD", "VSS")
+    c_clock = gate_charge(kit, "clk_gates", gated(devices, "CLK"), "CLK", {net: stored[net] for net in core},
+                          {"clkb"})
+    c_clkb = gate_charge(kit, "clkb_gates", gated(devices, "clkb"), "clkb", {net: stored[net] for net in core}, set())
     c_b = gate_charge(kit, "b_gates", gated(devices, "b"), "b", {net: stored[net] for net in ("VDD", "VSS", "TVDD", "TVSS")},
                       {"r", "Q"})
     values = {
@@ -180,7 +183,7 @@ def hand_values(netlist, work):
     currents = drive_currents(kit, [
         ("q_up", q_up, "VDD", VDD), ("q_down", q_down, "VSS", 0.0),
         ("pass_up", pass_up, "x", VDD), ("pass_down", pass_down, "x", 0.0),
-        ("clock_up", clock_up, "TVDD", VDD), ("master_up", master_up, "VDD", VDD),
+        ("clock_up", clock_up, "VDD", VDD), ("master_up", master_up, "VDD", VDD),
         ("master_down", master_down, "VSS", 0.0),
     ])
     values |= {f"i_{name}": current for name, current in currents.items()}
@@ -309,23 +312,89 @@ def balloon_runs(kit, netlist, load):
     return found
 
 
-def judge_balloon(root, path, found, load_index):
-    """Each table must give the slower balloon state, the one that the sign-off's runs never reach."""
+def balloon_figures(found):
+    """Delay and transition of each edge with bl at 0 and at 1, and how far the second lies from the first."""
+    figures = []
+    for bit, edge in ((1, "rise"), (0, "fall")):
+        for name, index in ((f"cell_{edge}", 0), (f"{edge}_transition", 1)):
+            bl_low, bl_high = found[bit, 0][index], found[bit, 1][index]
+            figures.append((name, bl_low, bl_high, bl_high / bl_low - 1))
+    return figures
+
+
+def judge_balloon(found, label):
+    """Both balloon states must give each delay and transition within BALLOON_AGREEMENT of each other."""
+    reasons = []
+    for name, bl_low, bl_high, moved in balloon_figures(found):
+        print(f"{label} {name}: {bl_low:.4f} ns with bl at 0, {bl_high:.4f} ns with bl at 1, {100 * moved:+.2f} percent")
+        if abs(moved) > BALLOON_AGREEMENT:
+            reasons.append(f"{label}: the balloon moves {name} by {100 * moved:+.2f} percent ({bl_low:.4f} and "
+                           f"{bl_high:.4f} ns), more than {100 * BALLOON_AGREEMENT:g}")
+    return reasons
+
+
+def judge_table(root, path, found, load_index):
+    """Each table entry at the point must lie within TABLE_AGREEMENT of the runs in both balloon states."""
     try:
         cell = rdff_liberty(root, path)
         reasons = []
         for bit, edge in ((1, "rise"), (0, "fall")):
-            slow = max(found[bit, 0][0], found[bit, 1][0])
             for name, index in ((f"cell_{edge}", 0), (f"{edge}_transition", 1)):
                 stated = table_entry(cell, name, SLEW_INDEX, load_index)
-                wanted = max(found[bit, balloon][index] for balloon in (0, 1) if found[bit, balloon][0] == slow)
-                print(f"{path.name} {name}[{SLEW_INDEX}][{load_index}] = {stated:.4f} ns, the slower balloon "
-                      f"gives {wanted:.4f} ns, the faster {min(found[bit, 0][index], found[bit, 1][index]):.4f} ns")
-                if abs(stated / wanted - 1) > BALLOON_AGREEMENT:
-                    reasons.append(f"{path.name}: {name} is {stated:.4f} ns, and the slower balloon state gives {wanted:.4f} ns")
+                for balloon in (0, 1):
+                    simulated = found[bit, balloon][index]
+                    if abs(stated / simulated - 1) > TABLE_AGREEMENT:
+                        reasons.append(f"{path.name}: {name} is {stated:.4f} ns, and the run with bl at {balloon} "
+                                       f"gives {simulated:.4f} ns")
+                print(f"{path.name} {name}[{SLEW_INDEX}][{load_index}] = {stated:.4f} ns, the runs give "
+                      f"{found[bit, 0][index]:.4f} and {found[bit, 1][index]:.4f} ns")
         return reasons
     except CheckError as error:
         return [str(error)]
+
+
+def restore_stack(path, body):
+    """The RESTORE stack's pairs on A: each device gated by RESTORE or restoreb with a terminal on a, and the
+    device of the same kind gated by blb that it meets on the inner net."""
+    devices = [words for words in body if words[0].upper().startswith("X") and len(words) > 5]
+    pairs = []
+    for words in devices:
+        if words[2] not in ("RESTORE", "restoreb") or "a" not in (words[1], words[3]):
+            continue
+        inner = words[3] if words[1] == "a" else words[1]
+        partner = [other for other in devices if other is not words and other[2] == "blb" and other[5] == words[5]
+                   and inner in (other[1], other[3])]
+        if len(partner) != 1:
+            raise CheckError(f"{path}: expected one {words[5]} gated by blb on {inner}, found {len(partner)}")
+        pairs.append((words, partner[0]))
+    kinds = sorted(words[5] for words, _ in pairs)
+    if kinds.count("sg13_lv_nmos") != 1 or kinds.count("sg13_lv_pmos") < 1:
+        raise CheckError(f"{path}: the RESTORE stack on a has the pairs {[words[0] for words, _ in pairs]}, "
+                         "expected one NMOS pair and PMOS pairs")
+    return pairs
+
+
+def netlist_copy(path, work, name, change):
+    """A copy of the extracted subcircuit, with its device lines changed by change(path, body)."""
+    body = read_subcircuit(path, CELL, PORTS)
+    change(path, body)
+    copy = work / f"{name}.spice"
+    copy.write_text(f"* {CELL}, {name}, copied from {path} by tests/hand_delay_rdff.py\n"
+                    f".subckt {CELL} {' '.join(PORTS)}\n" + "".join(" ".join(words) + "\n" for words in body)
+                    + f".ends {CELL}\n")
+    return copy.resolve()
+
+
+def old_order(path, body):
+    """The old order of the RESTORE stack: the blb-gated devices next to a, the enables next to the rails."""
+    for inner, outer in restore_stack(path, body):
+        inner[2], outer[2] = outer[2], inner[2]
+
+
+def enable_on(path, body):
+    """One PMOS enable of the RESTORE stack held on, so that the balloon reaches a through that stack."""
+    inner, _ = next(pair for pair in restore_stack(path, body) if pair[0][5] == "sg13_lv_pmos")
+    inner[2] = "TVSS"
 
 
 def leakage_runs(kit, netlist):
@@ -449,10 +518,29 @@ def main():
         if load is None:
             raise CheckError(f"{liberty.name}: no cell_fall from CLK to Q")
         found = balloon_runs(Kit(work), netlist, load)
-        reasons = judge_balloon(root, liberty, found, BALLOON_LOAD_INDEX)
-        print(("FAIL " if reasons else "PASS ") + f"{liberty.name} at {load} pF states the slower balloon"
-              + ("" if not reasons else ": " + "; ".join(reasons)))
+        reasons = judge_balloon(found, netlist.name)
+        print(("FAIL " if reasons else "PASS ") + f"both balloon states agree within {100 * BALLOON_AGREEMENT:g} "
+              f"percent at {SLEW} ns and {load} pF" + ("" if not reasons else ": " + "; ".join(reasons)))
         failures += bool(reasons)
+        reasons = judge_table(root, liberty, found, BALLOON_LOAD_INDEX)
+        print(("FAIL " if reasons else "PASS ") + f"{liberty.name} at {load} pF agrees with both balloon states "
+              f"within {100 * TABLE_AGREEMENT:g} percent" + ("" if not reasons else ": " + "; ".join(reasons)))
+        failures += bool(reasons)
+
+        # a balloon that reaches a through a RESTORE enable held on must be refused by the same check
+        copies = work / "copies"
+        copies.mkdir(exist_ok=True)
+        copy = netlist_copy(netlist, copies, "enable_on", enable_on)
+        caught = judge_balloon(balloon_runs(Kit(copies / "enable_on"), copy, load), copy.name)
+        print(("PASS " if caught else "FAIL ") + "the copy with a RESTORE enable held on is refused"
+              + (f": {caught[0]}" if caught else ""))
+        failures += not caught
+
+        # the old order of the stack, with the blb-gated devices next to a, is run for its figures; at the drawn
+        # widths it moves each delay by well under the agreement, so it is not judged
+        copy = netlist_copy(netlist, copies, "old_order", old_order)
+        moved = judge_balloon(balloon_runs(Kit(copies / "old_order"), copy, load), copy.name)
+        print(f"NOTE the copy with the old order of the RESTORE stack is {'refused' if moved else 'not refused'}")
 
         for name, path in planted(liberty, work).items():
             caught = judge_liberty(root, path, hand)

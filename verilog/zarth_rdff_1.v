@@ -31,9 +31,9 @@ module zarth_rdff_1 (D, CLK, SAVE, RESTORE, Q, TVDD, TVSS, VDD, VSS);
   assign Q = core;
 
   specify
-    (negedge CLK => (Q +: D)) = (0.311, 0.355);
-    $setuphold(negedge CLK, posedge D, 0.201, 0.057);
-    $setuphold(negedge CLK, negedge D, 0.408, 0.237);
+    (negedge CLK => (Q +: D)) = (0.332, 0.217);
+    $setuphold(negedge CLK, posedge D, 0.164, 0.032);
+    $setuphold(negedge CLK, negedge D, 0.335, 0.188);
   endspecify
 endmodule
 `endcelldefine

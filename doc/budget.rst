@@ -54,7 +54,7 @@ The times are wall-clock seconds of single runs, read from ``build/char/runs.csv
 Flip-flop characterisation
 --------------------------
 
-zarth_rdff_1 adds 304 ngspice processes at each corner, so that ``make liberty`` now starts 820, 410 at each corner. Each corner holds 196 clock-to-output points (two output edges, seven slews, seven loads and two balloon states), 48 setup and hold searches and 24 pulse-width searches (each in both balloon states), four capacitance runs and eight leakage operating points.
+zarth_rdff_1 adds 154 ngspice processes at each corner, so that ``make liberty`` now starts 520, 260 at each corner. Each corner holds 98 clock-to-output points (two output edges, seven slews and seven loads), 36 setup and hold searches, 12 pulse-width searches, four capacitance runs and four leakage operating points, all with the balloon in the one state that ``retained_states`` names in ``char/cells.json``. Until the redraw every point and search but the capacitance runs was made in both balloon states, 304 processes at each corner and 608 in all.
 
 .. list-table::
    :header-rows: 1
@@ -63,24 +63,24 @@ zarth_rdff_1 adds 304 ngspice processes at each corner, so that ``make liberty``
      - Count
      - Time on one core
    * - setup searches
-     - 72
-     - 515 s
+     - 36
+     - 216 s
    * - hold searches
-     - 72
-     - 522 s
+     - 36
+     - 161 s
    * - pulse-width searches
-     - 48
-     - 329 s
-   * - clock-to-output points
-     - 392
-     - 389 s
-   * - capacitance and leakage
      - 24
-     - 24 s
+     - 110 s
+   * - clock-to-output points
+     - 196
+     - 174 s
+   * - capacitance and leakage
+     - 16
+     - 26 s
    * - all
-     - 608
-     - 1779 s
+     - 308
+     - 687 s
 
-The times are the sums of the single runs in ``build/charwork/onecore/char/runs.csv``, written by ``taskset -c 2 build/cmake/zarthchar --corners char/corners.json --cells CELLS --lef build/lef/zarth.lef --no-extract --extracted build/extracted --out build/charwork/onecore --jobs 1``, where CELLS was ``char/cells.json`` with zarth_rdff_1 alone. The command took 29 min 40 s, and its Liberty of zarth_rdff_1 equals the one that ``make views`` wrote with two workers. The slowest single runs were the hold searches at a D slew of 2.5074 ns (10.3 s at tt, 12.8 s at ss), whose runs last longest because the slow data ramp pushes the storing edge late. Other work ran on the machine at the same time, a second characterisation on core 3 among it.
+The times are the sums of the single runs in ``build/charwork/onecore/char/runs.csv``, written by ``taskset -c 2 build/cmake/zarthchar --corners char/corners.json --cells CELLS --lef build/lef/zarth.lef --no-extract --extracted build/extracted --out build/charwork/onecore --jobs 1``, where CELLS was ``char/cells.json`` with zarth_rdff_1 alone. The command took 11 min 27 s, and its Liberty of zarth_rdff_1 equals the one that ``make views`` wrote with three workers. The slowest single runs were the first setup search of each corner, D rising at slews of 0.0186 ns (21.9 s at tt, 12.6 s at ss), which takes 12 steps from the hand bracket. The tests (``ctest -j 3`` on cores 3 to 7) ran at the same time. The run of 608 processes of the cell as first drawn took 1779 s on one core in the same way; the redrawn cell's runs are shorter as well as fewer, so the two times do not give the share of the halving alone.
 
-``taskset -c 2,3 make views JOBS=2`` took 15 min 43 s, which is the whole of ``make library`` (the build, zarthgen, the extraction and the characterisation of all five cells at both corners, and the specify blocks) and the copies into ``lef/``, ``lib/`` and ``verilog/``. ``make library`` itself was not timed, because it shares ``build/`` with other work. The CI times above include this characterisation.
+Under ``taskset -c 2-7 make library JOBS=3`` the characterisation of all five cells at both corners (520 runs) took 3 min 35 s from the first run's start to the last one's end, while the machine ran little else. Before the redraw, ``taskset -c 2,3 make views JOBS=2`` took 15 min 43 s, which is the whole of ``make library`` (the build, zarthgen, the extraction and the characterisation of all five cells at both corners, and the specify blocks) and the copies into ``lef/``, ``lib/`` and ``verilog/``. ``make library`` itself was not timed, because it shares ``build/`` with other work. The CI times above include this characterisation.

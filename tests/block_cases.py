@@ -10,11 +10,12 @@ from pathlib import Path
 DRIVER = """read_lef {tech}
 read_lef {root}/lef/zarth_site.lef
 read_lef {root}/lef/zarth.lef
-read_def {layout}
+{planned}read_def {layout}
 source {root}/blocks/shiftreg16/floorplan.tcl
 source {root}/blocks/shiftreg16/stacks.tcl
 set block [ord::get_db_block]
 set regions {{{regions}}}
+set low_inputs {{{low}}}
 switch {step} {{
   drop {{
     zarth::drop_stacks $block
@@ -23,6 +24,11 @@ switch {step} {{
   count {{ puts "result: stacks [zarth::count_stacks $block]" }}
   taps {{ puts "result: taps [zarth::check_taps $block VSS]" }}
   plan {{ puts "result: rails [dict get [zarth::rail_plan $block $regions] rails]" }}
+  retention {{
+    zarth::make_regions $block $regions
+    puts "result: drivers [zarth::check_retention_d $block $regions $low_inputs]"
+  }}
+  retention_unfenced {{ puts "result: drivers [zarth::check_retention_d $block $regions $low_inputs]" }}
   island {{ puts "result: pairs [join [lmap pair [zarth::check_island_under $block] {{lindex $pair 0}}]]" }}
   regions {{
     zarth::make_regions $block $regions
@@ -72,7 +78,7 @@ def needed(text, needs):
 
 
 def run(case, args, needs, tech):
-    expected = ("fails", "stacks", "taps", "rails", "shapes", "pins", "pairs", "members", "places")
+    expected = ("fails", "stacks", "taps", "rails", "shapes", "pins", "pairs", "members", "places", "drivers")
     if not any(key in case for key in expected):
         return False, "the case names no expected result"
     folder = args.work / case["name"]
@@ -97,9 +103,12 @@ def run(case, args, needs, tech):
                 return False, str(error)
     else:
         layout = source
+    planned = ""
+    if "lef" in case:
+        planned = f"read_lef {args.root / 'tests/cases/block' / case['lef']}\n"
     driver = folder / "driver.tcl"
     driver.write_text(DRIVER.format(tech=tech, root=args.root, layout=layout, step=case["step"],
-                                    regions=case.get("regions", "")))
+                                    regions=case.get("regions", ""), low=case.get("low", ""), planned=planned))
     try:
         done = subprocess.run([args.openroad, "-no_init", "-exit", str(driver)], cwd=folder,
                               capture_output=True, text=True, timeout=120)
@@ -121,7 +130,7 @@ def run(case, args, needs, tech):
         return True, errors[0]
     if done.returncode != 0 or not results:
         return False, f"failed: {errors[0] if errors else f'exit {done.returncode}, no result'}"
-    for key in ("rails", "shapes", "pins", "pairs", "members", "places"):
+    for key in ("rails", "shapes", "pins", "pairs", "members", "places", "drivers"):
         if key in case:
             if key not in results:
                 return False, f"no {key} in the output"

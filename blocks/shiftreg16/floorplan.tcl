@@ -1,4 +1,7 @@
-namespace eval zarth {}
+namespace eval zarth {
+  variable retention_cells {zarth_rdff_1 zarth_rdff_tg_1 zarth_rlat_1}
+  variable isolation_cell zarth_isolo_1
+}
 
 proc zarth::sorted_rows {block} {
   return [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} [$block getRows]]
@@ -167,6 +170,88 @@ proc zarth::check_regions {block plan} {
       error "[$inst getName] of region [$fence getName] lies in $row, which belongs to [dict get $regions $row]"
     }
   }
+}
+
+# the D of a retention cell must be low through every sleep, or T1's PMOS drain forward-biases into the
+# collapsed core well; a block input counts as always-on unless it is named in low_inputs
+proc zarth::check_retention_d {block regions {low_inputs {}}} {
+  variable retention_cells
+  variable isolation_cell
+  set kinds [dict create]
+  foreach {name kind count pattern} $regions { dict set kinds $name $kind }
+
+  set found {}
+  set faults {}
+  foreach inst [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} [$block getInsts]] {
+    set master [[$inst getMaster] getName]
+    if {$master ni $retention_cells} { continue }
+    set pin "[$inst getName]/D"
+    set iterm [$inst findITerm D]
+    if {$iterm eq "NULL"} {
+      lappend faults "[$inst getName] ($master) has no pin D"
+      continue
+    }
+    set net [$iterm getNet]
+    if {$net eq "NULL"} {
+      lappend faults "$pin is connected to no net"
+      continue
+    }
+    set where "$pin on net [$net getName]"
+    if {[$net getSigType] in {POWER GROUND}} {
+      lappend faults "$where is a supply net"
+      continue
+    }
+
+    # drivers: outputs of instances and the block's inputs
+    set drivers {}
+    foreach other [$net getITerms] {
+      if {[$other getIoType] in {OUTPUT INOUT}} {
+        lappend drivers [list cell [$other getInst] [[$other getMTerm] getName]]
+      }
+    }
+    foreach port [$net getBTerms] {
+      if {[$port getIoType] in {INPUT INOUT}} { lappend drivers [list port [$port getName]] }
+    }
+    if {$drivers eq {}} {
+      lappend faults "$where has no driver"
+      continue
+    }
+    if {[llength $drivers] > 1} {
+      set names [lmap driver $drivers {
+        if {[lindex $driver 0] eq "port"} { string cat "input [lindex $driver 1]" } else {
+          string cat [[lindex $driver 1] getName]/[lindex $driver 2]
+        }
+      }]
+      lappend faults "$where has [llength $drivers] drivers ([join [lsort $names] {, }])"
+      continue
+    }
+
+    lassign [lindex $drivers 0] type driver
+    if {$type eq "port"} {
+      if {$driver ni $low_inputs} {
+        lappend faults "$where is driven by the block input $driver, which counts as always-on"
+        continue
+      }
+      lappend found "$pin=$driver"
+      continue
+    }
+    set source "[$driver getName] ([[$driver getMaster] getName])"
+    set fence [$driver getRegion]
+    if {$fence eq "NULL" || ![dict exists $kinds [$fence getName]]} {
+      lappend faults "$where is driven by $source, which lies in no region of the table"
+      continue
+    }
+    if {[dict get $kinds [$fence getName]] eq "always_on" && [[$driver getMaster] getName] ne $isolation_cell} {
+      lappend faults "$where is driven by $source in the always-on region [$fence getName];\
+                      D must come from a gated cell or from $isolation_cell"
+      continue
+    }
+    lappend found "$pin=[$driver getName]"
+  }
+  if {$faults ne {}} {
+    error [join $faults "; "]
+  }
+  return $found
 }
 
 # switches in every gated row, on alternate ends, fixed before placement

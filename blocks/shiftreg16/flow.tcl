@@ -11,6 +11,8 @@ set regions {
   always_on always_on 1 {^aon_}
 }
 set supplies {VDD power VSS ground TVDD VDD TVSS VSS}
+# block inputs that stay low through every sleep; any other input counts as always-on for a retention cell's D
+set low_inputs {}
 
 proc step {name} {
   puts "zarth: step $name at [format %.1f [expr {([clock milliseconds] - $::started) / 1000.0}]] s"
@@ -39,6 +41,7 @@ make_tracks TopMetal1
 make_tracks TopMetal2
 set plan [zarth::rail_plan $block $regions]
 zarth::make_regions $block $regions
+puts "zarth: [llength [zarth::check_retention_d $block $regions $low_inputs]] retention cells whose D is low through sleep"
 place_pins -hor_layers Metal3 -ver_layers Metal2
 
 # row ends, switches and the stacked pair

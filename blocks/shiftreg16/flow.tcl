@@ -33,7 +33,7 @@ if {[get_lib_cells -quiet zarth_rdff_1] eq {}} {
 
 # floorplan
 step floorplan
-initialize_floorplan -site zarth_core -die_area {0 0 168.96 81.9} -core_area {12.48 12.6 156.48 69.3}
+initialize_floorplan -site zarth_core -die_area {0 0 130.56 81.9} -core_area {12.48 12.6 118.08 69.3}
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
 }

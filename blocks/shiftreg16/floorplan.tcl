@@ -241,9 +241,18 @@ proc zarth::check_retention_d {block regions {low_inputs {}}} {
       lappend faults "$where is driven by $source, which lies in no region of the table"
       continue
     }
-    if {[dict get $kinds [$fence getName]] eq "always_on" && [[$driver getMaster] getName] ne $isolation_cell} {
+    set kind [dict get $kinds [$fence getName]]
+    if {$kind eq "always_on" && [[$driver getMaster] getName] ne $isolation_cell} {
       lappend faults "$where is driven by $source in the always-on region [$fence getName];\
                       D must come from a gated cell or from $isolation_cell"
+      continue
+    }
+    # a footer-gated output rises toward the supply in sleep, which only a footer-gated stage can take
+    set home [$inst getRegion]
+    set stays [expr {$home ne "NULL" && [dict exists $kinds [$home getName]] && [dict get $kinds [$home getName]] eq "footer"}]
+    if {$kind eq "footer" && !$stays} {
+      lappend faults "$where is driven by $source in the footer-gated region [$fence getName],\
+                      whose outputs rise toward the supply in sleep"
       continue
     }
     lappend found "$pin=[$driver getName]"

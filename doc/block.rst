@@ -8,7 +8,7 @@ shiftreg16 is a 16-bit shift register built from the central cells and placed an
    make -C blocks/shiftreg16            # build/block/shiftreg16.odb, .def and .gds, with flow.log, finish.log and stream.log
    make -C blocks/shiftreg16 finish     # checks, DEF and GDS again from the routed database
 
-The flow reads the kit's technology LEF from $PDK_ROOT and the committed LEF and typical Liberty of the library, and the GDS from build/gds. It runs with three threads, the router's seed is fixed (``-or_seed 7``), and five runs gave the same DEF byte for byte, among them one on two cores and one with the Liberty of zarth_rdff_1.
+The flow reads the kit's technology LEF from $PDK_ROOT and the committed LEF and typical Liberty of the library, and the GDS from build/gds. It runs with three threads, the router's seed is fixed (``-or_seed 7``), and five runs gave the same DEF byte for byte, one of them on two cores.
 
 Ports
 -----
@@ -40,12 +40,12 @@ Ports
 
 Every control input passes through two always-on inverters, and clk through one. Each pair of stages has its own clock inverter in the gated region, so every stage sees the polarity of clk. An inverter sits in front of each stage, so the stages hold din and its complement in turn, and q follows din after 16 falling edges. Note that q leaves the gated region without an isolation cell, because zarth_isolo_1 and zarth_isohi_1 are not drawn yet.
 
-The clock is distributed in the Verilog. TritonCTS cannot build a tree from inverters alone: ``clock_tree_synthesis -buf_list zarth_inv_1 -root_buf zarth_inv_1`` stops with RSZ-0022 (no buffers found), and the library has no buffer yet. No step of the flow is timing-driven. The flow reads the typical Liberty, which holds zarth_rdff_1, and ``make block`` wrote the same DEF as it did before the cell was characterised, when the cell was linked from its LEF alone. The block's timing is not analysed.
+The clock is distributed in the Verilog. TritonCTS cannot build a tree from inverters alone: ``clock_tree_synthesis -buf_list zarth_inv_1 -root_buf zarth_inv_1`` stops with RSZ-0022 (no buffers found), and the library has no buffer yet. No step of the flow is timing-driven. The typical Liberty is read for linking, the placers take every cell's size from the LEF, and the block's timing is not analysed.
 
 Floorplan
 ---------
 
-The die is 168.96 um by 81.90 um. The core of 144.00 um by 56.70 um holds nine rows of 300 sites, which alternate N and FS from ROW_0 at the bottom. The tracks of Metal1 to Metal5 follow the template's grid (0.42 um vertical pitch from 0.21 um, 0.48 um horizontal pitch from 0.24 um), and the core's corner lies on that grid.
+The die is 130.56 um by 81.90 um. The core of 105.60 um by 56.70 um holds nine rows of 220 sites, which alternate N and FS from ROW_0 at the bottom. The tracks of Metal1 to Metal5 follow the template's grid (0.42 um vertical pitch from 0.21 um, 0.48 um horizontal pitch from 0.24 um), and the core's corner lies on that grid.
 
 .. list-table::
    :header-rows: 1
@@ -64,9 +64,42 @@ A header-gated region must start at an N row and hold an even number of rows, so
 
 tapcell places zarth_tap at both ends of every row. The block has no footer-gated row, and the flow stops if a zarth_tap lies in a row whose ground rail is not VSS, because its substrate tie would join VVSS to the true ground. A switch is placed as a fixed instance in every gated row before global placement, at the left end of ROW_0, ROW_2, ROW_4 and ROW_6 and at the right end of the others. pdngen's power-switch insertion is not used, because it removes a switch that spans a single row (PDN-0223). SLEEP is an ordinary signal from aon_sleep_1.
 
-clk_leaf_0 is fixed in ROW_1 over the island of switch_0, so that a VDD-tied cell lies directly above an island cell across their shared rail. The flow stops if no such pair exists after placement. The runs of the figures below found 12 such pairs, and the routed DRC covers them.
+clk_leaf_0 is fixed in ROW_1 over the island of switch_0, so that a VDD-tied cell lies directly above an island cell across their shared rail. The flow stops if no such pair exists after placement. The runs of the figures below found 8 such pairs, and the routed DRC covers them.
 
-Global placement runs at a target density of 0.7, which OpenROAD raises to 0.84 for the gated region.
+Global placement runs at a target density of 0.7. The cells of the gated region need 0.62 of its free area, so the target stands. Every gated row holds two stages, which with its switch, taps and inverters take 78.72 um on average. At 200 sites detailed placement stopped with DPL-0017 on stage_10. The 220 sites leave room for a third stage beside a row's switch and taps (102.72 um).
+
+Retention inputs
+----------------
+
+In sleep VVDD collapses, and the core NWell of a retention cell falls with it. The D of every zarth_rdff_1, zarth_rdff_tg_1 and zarth_rlat_1 must therefore be low through every sleep, because a D at the supply forward-biases the drain of T1's PMOS into the collapsed well (16.8 mA in a probe, "Design review of the library architecture", R17). D is driven from the gated domain or through zarth_isolo_1, which clamps its output to 0 while ISO is high ("Zarth library architecture", section "Retention flip-flop").
+
+``zarth::check_retention_d`` runs right after the regions are made, before anything is placed. The driver of D is the instance whose output pin lies on D's net, or the block input on that net. The flow stops on every retention cell that breaks the rule, and names the instance, its D net and the driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - D is driven by
+     - Result
+   * - a cell in a header-gated region
+     - accepted
+   * - a cell in a footer-gated region
+     - accepted only for a stage in a footer-gated region, because a footer-gated output rises toward the supply in sleep
+   * - zarth_isolo_1 in an always-on region
+     - accepted
+   * - any other cell in an always-on region (zarth_isohi_1 among them)
+     - refused
+   * - a block input named in ``low_inputs`` in flow.tcl
+     - accepted
+   * - any other block input
+     - refused, because a block input counts as always-on
+   * - a cell in no region of the table
+     - refused
+   * - no driver, two or more drivers, or a supply net
+     - refused, as is a D that is connected to no net
+
+The flow does not know which SLEEP switches a region. It takes every gated region to sleep at once, and a stage may take D from any header-gated region. An input may be named in ``low_inputs`` only when the chip holds it low through every sleep.
+
+In shiftreg16 no D comes from a block input, and ``low_inputs`` is empty. data_0 inverts din inside the gated region and drives stage_0, and every later stage takes D from the data inverter on the previous stage's Q. The flow reports 16 retention cells whose D is low through sleep.
 
 Supplies
 --------
@@ -96,7 +129,7 @@ Signals are routed on Metal2 to Metal4. Metal1 is left to the cells and Metal5 t
 Figures
 -------
 
-The figures come from ``time make -C blocks/shiftreg16`` after removing the block's .odb, .def and .gds, on this machine with three threads, and from the logs that it wrote.
+The figures come from ``time make block`` after removing the block's .odb, .def and .gds, on this machine with three threads, and from the logs that it wrote.
 
 .. list-table::
    :header-rows: 1
@@ -104,28 +137,28 @@ The figures come from ``time make -C blocks/shiftreg16`` after removing the bloc
    * - Figure
      - Value
    * - Die area
-     - 13,838 um2 (168.96 um by 81.90 um)
+     - 10,693 um2 (130.56 um by 81.90 um)
    * - Core area
-     - 8,165 um2, of which 6,952 um2 is cells other than fill (85 percent)
+     - 5,988 um2, of which 4,049 um2 is cells other than fill (68 percent)
    * - Instances
-     - 474: 16 zarth_rdff_1, 8 zarth_hdrsw_x4, 31 zarth_inv_1, 18 zarth_tap, 401 zarth_fill_1
+     - 714: 16 zarth_rdff_1, 8 zarth_hdrsw_x4, 31 zarth_inv_1, 18 zarth_tap, 641 zarth_fill_1
    * - Via stacks
      - 40 (TVDD and TVSS of 16 stages, TVDD of 8 switches)
    * - Signal wiring
-     - 1,983 um and 235 vias, no violation after detailed routing
+     - 1,476 um and 218 vias, no violation after detailed routing
    * - Run time
-     - 4 min 15 s, 4 min 2 s and 3 min 48 s wall in three runs, of which pin access in detailed routing took 3 min 54 s in the second
+     - 33.7 s, 33.6 s and 33.4 s wall in three runs, of which pin access in detailed routing took 30 s
    * - Run time on two cores
-     - 4 min 13 s wall under ``taskset -c 0,1``, with other jobs loading the machine (load average 4.7), and the same DEF
+     - 60.2 s wall under ``taskset -c 2,3``, with other jobs loading the machine (load average 4.1), and the same DEF
 
 Sign-off
 --------
 
-``signoff run signoff/zarth.toml --only routed -v`` passed every item of routed on this block: each cell is used as now drawn, KLayout's deck found no violation, and LVS matched 662 devices. The check leaves out timing, antennas and density. The fault ``tests/faults/dropped_via.patch`` removes the first Via1 that stands alone in the DEF's NETS section after detailed routing, and ``signoff run signoff/zarth.toml --only faults -v`` reported it caught by routed:lvs, with the input clk cut from the gates of aon_clk.
+``signoff run signoff/zarth.toml --only routed -v`` passed every item of routed on this block: each cell is used as now drawn, KLayout's deck found no violation, and LVS matched 710 devices. The check leaves out timing, antennas and density. The fault ``tests/faults/dropped_via.patch`` removes the first Via1 that stands alone in the DEF's NETS section after detailed routing, and routed must fail on it. ``signoff run signoff/zarth.toml --only faults -v`` last ran on the block before the mixed zarth_rdff_1, where routed:lvs caught it with the input clk cut from the gates of aon_clk.
 
 ``signoff run --early`` cannot judge this block, because it takes a configuration of kind block and signoff/zarth.toml is of kind cells. The flow's own tap check stands in.
 
 Tests
 -----
 
-``tests/block_cases.py`` runs the flow's Tcl in OpenROAD on small DEF cases from ``tests/cases/block``. They cover the rail plan and its errors, the moved rails and the supply connections, the regions, the switches, the pair across the rail, the tap check in a footer-gated row, the via stacks dropped and counted (with one stack too few, a stack on the wrong net and none), a track that misses its strap, a missing strap, limits of the strap's reach and height at and 5 nm past the limit, rails in pieces in either order, and a garbled and a missing DEF. The 42 cases took 11 s.
+``tests/block_cases.py`` runs the flow's Tcl in OpenROAD on small DEF cases from ``tests/cases/block``. They cover the rail plan and its errors, the moved rails and the supply connections, the regions, the switches, the pair across the rail, the tap check in a footer-gated row, the via stacks dropped and counted (with one stack too few, a stack on the wrong net and none), a track that misses its strap, a missing strap, limits of the strap's reach and height at and 5 nm past the limit, rails in pieces in either order, and a garbled and a missing DEF. The retention-input cases use tests/cases/block/retention.def.in, in which the same netlist is refused with its D inverter in the always-on region and accepted with it in the gated region. Further cases cover an always-on flip-flop as the driver, a footer-gated driver of a header-gated stage and of a footer-gated one, zarth_isolo_1 and zarth_isohi_1, zarth_rlat_1 and zarth_rdff_tg_1 (abstracts in planned.lef), a latch without D, a block input named low and not named, two faults in one run, no driver, two drivers, a supply net, an unconnected D, cells in no region, and a garbled DEF and a missing LEF. The 63 cases took 7 s.

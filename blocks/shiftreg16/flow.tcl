@@ -11,6 +11,8 @@ set regions {
   always_on always_on 1 {^aon_}
 }
 set supplies {VDD power VSS ground TVDD VDD TVSS VSS}
+# block inputs that stay low through every sleep; any other input counts as always-on for a retention cell's D
+set low_inputs {}
 
 proc step {name} {
   puts "zarth: step $name at [format %.1f [expr {([clock milliseconds] - $::started) / 1000.0}]] s"
@@ -31,7 +33,7 @@ if {[get_lib_cells -quiet zarth_rdff_1] eq {}} {
 
 # floorplan
 step floorplan
-initialize_floorplan -site zarth_core -die_area {0 0 168.96 81.9} -core_area {12.48 12.6 156.48 69.3}
+initialize_floorplan -site zarth_core -die_area {0 0 130.56 81.9} -core_area {12.48 12.6 118.08 69.3}
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
 }
@@ -39,6 +41,7 @@ make_tracks TopMetal1
 make_tracks TopMetal2
 set plan [zarth::rail_plan $block $regions]
 zarth::make_regions $block $regions
+puts "zarth: [llength [zarth::check_retention_d $block $regions $low_inputs]] retention cells whose D is low through sleep"
 place_pins -hor_layers Metal3 -ver_layers Metal2
 
 # row ends, switches and the stacked pair

@@ -83,7 +83,7 @@ In an island cell every PMOS row lies inside one island's ntap ring, on the isla
 
    pin SLEEP track=4 columns=9-21
 
-A mixed cell has one ``core`` line beside its islands, and the core must end on the cell's last column and lie right of every island. Every PMOS row outside the islands lies in the core, as in a logic cell, and every NMOS row lies either in the island section or in the core section, on either side of the ptap ring's right side. The cell needs the port TVSS, because its substrate is tied to TVSS alone. zarthgen refuses a core NWell that comes within the mixed gap of an island, a core PMOS row that reaches the island side of the core or is wider than the core's PMOS region, and an NMOS row that reaches the ptap ring. In a short island the PMOS gates take track 6 and the NMOS under it track 4, each split from the other. An NMOS row under a short island that is wider than the region below it, and a gate contact there that reaches the ntap ring, are refused with the island's line named. The test cell of the mixed plan reads:
+A mixed cell has one ``core`` line beside its islands, and the core must end on the cell's last column and lie right of every island. Every PMOS row outside the islands lies in the core, as in a logic cell, and every NMOS row lies either in the island section or in the core section, on either side of the ptap ring's right side. The cell needs the port TVSS, because its substrate is tied to TVSS alone. zarthgen refuses a core NWell that comes within the mixed gap of an island, a core PMOS row that reaches the island side of the core, and an NMOS row that reaches the ptap ring. In a short island the PMOS gates take track 6 and the NMOS under it track 4, each split from the other. An NMOS row under a short island that is wider than the region below it, and a gate contact there that reaches the ntap ring, are refused with the island's line named. The test cell of the mixed plan reads:
 
 .. code-block:: text
 

@@ -62,7 +62,7 @@ Wells, implants and ties
    * - Item
      - Extent
    * - NWell
-     - y = 3.15 to 6.69 (0.39 past the top edge), the full cell width
+     - y = 3.71 to 6.69 (0.39 past the top edge), the full cell width
    * - ntap
      - Activ y = 6.15 to 6.45, centred under the VDD rail, a contact on every column
    * - ptap
@@ -72,9 +72,11 @@ Wells, implants and ties
    * - NMOS region
      - Activ within y = 0.52 to 2.84
    * - PMOS region
-     - Activ within y = 3.46 to 5.82
+     - Activ within y = 4.02 to 5.82
 
 Every cell ties its own NWell and substrate. In a logic cell and in zarth_fill_1 the ntap and ptap run to both side edges and merge with the neighbours' strips. zarth_tap closes a row, so its ties stop 0.24 short of both side edges, where the NWell still encloses the ntap by 0.24 (NW.e). It carries two rows of contacts on each tie, and the deeper part of its ptap keeps its pSD inside the cell.
+
+The NWell starts at 3.71 because of the buried layer. The kit's DRC derives nBuLay from NWell sized by -1.495 and then by +0.495, so that every part of NWell at least 2.99 wide in both directions carries nBuLay, and it requires 1.50 between nBuLay pieces of one net (NBL.b). The NWell of one row, 2.98 tall with its overhang, carries none. nBuLay forms only where two rows of VDD-tied cells face each other across their shared rail, and it ends where an island or mixed cell lies in either row. With the NWell starting at 3.15, a logic run beside an island cell carries a piece of its own, and a flipped row with the mirrored arrangement puts a second piece 1.44 away across a corner. A mixed cell's core beside zarth_inv_1 under a flipped mixed cell failed the same rule by 1.16.
 
 The NWell overhang of 0.39 is the ntap's half height of 0.15 and the kit's NWell enclosure of 0.24. The ntap therefore sits under the rail and track 13 stays free. The PMOS pSD band stops 0.03 below the ntap (pSD.d1). NMOS Activ keeps 0.31 from the NWell (NW.d) and 0.30 from both pSD bands (pSD.j), and PMOS Activ keeps 0.31 inside the NWell (NW.c) and 0.30 inside its band (pSD.i).
 
@@ -108,7 +110,7 @@ Switches and retention cells hold PMOS whose body must stay at TVDD while VVDD i
    * - NWell band
      - y = 5.91 to 6.69, the full cell width, on VDD through the ntap under the rail
    * - NWell skirts
-     - 0.62 wide at both side edges from y = 3.15 up to the band, on VDD
+     - 0.62 wide at both side edges from y = 3.71 up to the band, on VDD
    * - PWell band
      - y = 4.11 to 5.91, between the island and the NWell band
    * - ptap ring
@@ -137,9 +139,7 @@ A retention cell is a mixed cell. Its core section holds the gated devices with 
    * - Item
      - Value
    * - Core NWell
-     - from 0.46 left of the core's first column (a PMOS there lies 0.31 inside, NW.c) to the right edge, y = 3.71 to 6.69, merged with the NWell band
-   * - NWell tab
-     - 0.62 wide at the right edge, y = 3.15 to 3.71, for a neighbour's PMOS and ntap as a skirt
+     - from 0.46 left of the core's first column (a PMOS there lies 0.31 inside, NW.c) to the right edge, y = 3.71 to 6.69 as in a logic cell, merged with the NWell band
    * - NWell skirt
      - at the left edge only
    * - Mixed gap
@@ -156,8 +156,6 @@ A retention cell is a mixed cell. Its core section holds the gated devices with 
      - on track 1 from column 2 to 0.19 short of the right edge, so that it ties the substrate under the core too. It takes contacts under short pads every 16 columns in the island section, and under the core only where a contact would otherwise be over 6 um away (LU.d1)
    * - Tie band
      - pSD y = -0.22 to 0.22 from the ring's left side to 0.07 past the right edge, which merges with a neighbour's tie band
-
-The core NWell is lower than a logic cell's because of the buried layer. The kit's DRC derives nBuLay from NWell sized by -1.495 and then by +0.495, so that every part of NWell at least 2.99 wide in both directions carries nBuLay, and it requires 1.50 between nBuLay pieces of one net (NBL.b). A core NWell of the logic height (3.54) beside a logic cell carries such a piece. Where the flipped row above starts its NWell within that piece, as a mirrored island cell does with its skirt, the two pieces face each other across a corner 1.44 apart. At 2.98 tall the core NWell carries no nBuLay of its own, so that a mixed cell brings in no more nBuLay than an island cell's skirt does. Note that a run of logic cells at least 2.99 wide between two island or mixed cells still carries nBuLay, and the routed block's DRC judges those.
 
 The pSD of the ring's bottom side stops 0.16 short of the right edge, so that the bottom sides of two mirrored cells keep pSD.b, while the tie band below it reaches past the edge.
 
@@ -216,6 +214,8 @@ zarthgen reads the template and refuses it when any rule below is broken, with t
      - pads and wires on the edge column stay inside the keep-out
    * - nwell_overhang, psd_tie, psd_ntap, psd_side
      - wells and implants enclose and clear the ties
+   * - nwell_nbulay
+     - the NWell of one row is lower than the least NWell that carries nBuLay
    * - pmos_region, nmos_region, device_region
      - device regions clear the NWell edge and the pSD bands
    * - gate_poly, gate_endcap, gate_pad, contact_gate
@@ -237,9 +237,7 @@ zarthgen reads the template and refuses it when any rule below is broken, with t
    * - mixed_gap
      - the core NWell keeps NW.b1 from an island
    * - mixed_core
-     - the core NWell encloses a PMOS on the core's first column by NW.c and leaves room for a contacted PMOS
-   * - mixed_nbulay
-     - the core NWell is lower than the least NWell that carries nBuLay
+     - the core NWell encloses a PMOS on the core's first column by NW.c
    * - mixed_psd
      - the core pSD band encloses a PMOS on the core's first column and keeps pSD.b from the ptap ring
    * - mixed_ptap

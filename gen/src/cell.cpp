@@ -160,13 +160,11 @@ private:
         // band under the VDD rail and skirts at the side edges, on VDD, for the neighbours' ntap and PMOS
         add("NWell", {0, tech_.band_bottom, width_, height_ + tech_.nwell_overhang});
         add("NWell", {0, tech_.nwell_bottom, tech_.skirt_width, tech_.band_bottom});
-        // the core NWell stays below the kit's nBuLay height, and a tab at the right edge serves the neighbour
-        if (core) {
-            add("NWell", {core_left(), tech_.core_bottom, width_, height_ + tech_.nwell_overhang});
-            add("NWell", {width_ - tech_.skirt_width, tech_.nwell_bottom, width_, tech_.core_bottom});
-        } else {
+        // the core NWell of a mixed cell reaches the right edge as a logic cell's does
+        if (core)
+            add("NWell", {core_left(), tech_.nwell_bottom, width_, height_ + tech_.nwell_overhang});
+        else
             add("NWell", {width_ - tech_.skirt_width, tech_.nwell_bottom, width_, tech_.band_bottom});
-        }
     }
 
     // left edge of the core NWell of a mixed cell
@@ -535,9 +533,6 @@ private:
             if (row.first_column < core->first)
                 fail(row.line, row.placed_by,
                      "PMOS row reaches the island side of the core section (" + core->text() + ")");
-            const Coord room = tech_.devices.at(row.device).top - tech_.core_bottom - tech_.rule("nwell_enclosure_pactiv");
-            if (row.width > room)
-                fail(row.line, "w=" + show(row.width), "wider than the core's PMOS region of " + show(room) + " um");
             return activ;
         }
         const IslandForm form = tech_.island_form(place->is_short);

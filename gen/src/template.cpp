@@ -184,7 +184,6 @@ Template parse_template(const nlohmann::json& document)
     tech.short_nmos_top = length(document, "short_island.nmos_top");
 
     tech.mixed_gap = length(document, "mixed.gap");
-    tech.core_bottom = length(document, "mixed.core_bottom");
     tech.core_margin = length(document, "mixed.core_margin");
     tech.core_psd_margin = length(document, "mixed.psd_margin");
     tech.core_ptap_offset = count(document, "mixed.ptap_offset");
@@ -318,6 +317,13 @@ std::vector<RuleBreak> check_template(const Template& t)
     at_least(t.m2_first - m2_width / 2, t.keepout_m2, "edge_column", "Metal2 on the edge column to the cell edge");
 
     // wells and implants
+    // the kit derives nBuLay from NWell that is 2.99 wide both ways; the NWell of one row stays lower than that,
+    // so that nBuLay forms only where two rows of VDD-tied cells face each other and never meets another piece
+    // across a corner beside an island (NBL.b)
+    const Coord nwell_height = t.site_height + t.nwell_overhang - t.nwell_bottom;
+    need(nwell_height < t.rule("nwell_nbulay_width"), "nwell_nbulay",
+         "NWell height " + show(nwell_height) + " um is not below " + show(t.rule("nwell_nbulay_width"))
+             + " um, so the kit derives nBuLay under one row");
     at_least(t.nwell_overhang - t.ntap_height / 2, t.rule("nwell_enclosure_ntap"), "nwell_overhang",
              "NWell past the ntap");
     at_least(t.psd_tie_top - t.ptap_height / 2, t.rule("psd_enclosure_pactiv_pwell"), "psd_tie",
@@ -481,18 +487,6 @@ std::vector<RuleBreak> check_template(const Template& t)
     at_least(t.mixed_gap, t.rule("nwell_space_different_net"), "mixed_gap", "space from an island to the core NWell");
     at_least(t.core_margin - reach, t.rule("nwell_enclosure_pactiv"), "mixed_core",
              "core NWell past a PMOS on the core's first column");
-    at_least(t.core_bottom, t.nwell_bottom, "mixed_core", "core NWell bottom");
-    for (const auto& [name, region] : t.devices)
-        if (region.type == 'p')
-            at_least(region.top - t.core_bottom - t.rule("nwell_enclosure_pactiv"), t.contact + 2 * t.contact_activ,
-                     "mixed_core", name + " region inside the core NWell");
-
-    // the kit derives nBuLay from NWell that is 2.99 wide both ways; a core NWell lower than that carries none,
-    // so that the core's nBuLay never meets a flipped row's nBuLay across a corner (NBL.b)
-    const Coord core_height = t.site_height + t.nwell_overhang - t.core_bottom;
-    need(core_height < t.rule("nwell_nbulay_width"), "mixed_nbulay",
-         "core NWell height " + show(core_height) + " um is not below " + show(t.rule("nwell_nbulay_width"))
-             + " um, so the kit derives nBuLay under it");
     at_least(t.core_psd_margin - reach, t.rule("psd_enclosure_pactiv_nwell"), "mixed_psd",
              "core pSD band past a PMOS on the core's first column");
     at_least(ptap_pitch - t.ptap_width / 2 - t.rule("psd_enclosure_pactiv_pwell") - t.core_psd_margin,

@@ -114,7 +114,6 @@ struct Template {
     Coord short_nmos_top = 0;
 
     Coord mixed_gap = 0;
-    Coord core_bottom = 0;
     Coord core_margin = 0;
     Coord core_psd_margin = 0;
     int core_ptap_offset = 0;

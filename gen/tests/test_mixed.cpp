@@ -44,7 +44,7 @@ bool has(const std::vector<zarth::Rect>& boxes, const zarth::Rect& box)
 
 TEST_CASE("a bad mixed cell is refused with its file, line and item", "[mixed]")
 {
-    check_refusals<zarth::CellError>(cases, 9, [](const std::string& path) {
+    check_refusals<zarth::CellError>(cases, 8, [](const std::string& path) {
         zarth::build_cell(zarth::read_stick(path, tech()), tech());
     });
 }
@@ -56,16 +56,15 @@ TEST_CASE("the mixed test cell is drawn by the mixed well plan", "[mixed]")
     const zarth::Coord top = t.site_height + t.nwell_overhang;
     const auto wells = on(cell, "NWell");
 
-    // short island, band, left skirt, core NWell and the tab at the right edge; no skirt on the right
-    REQUIRE(wells.size() == 5);
+    // short island, band, left skirt and core NWell; no skirt on the right
+    REQUIRE(wells.size() == 4);
     const zarth::Rect island{t.column_x(6) - t.island_margin, t.short_island.bottom, t.column_x(12) + t.island_margin,
                              t.island_top};
-    const zarth::Rect core{t.column_x(18) - t.core_margin, t.core_bottom, cell.width, top};
+    const zarth::Rect core{t.column_x(18) - t.core_margin, t.nwell_bottom, cell.width, top};
     CHECK(has(wells, island));
     CHECK(has(wells, core));
     CHECK(has(wells, {0, t.band_bottom, cell.width, top}));
     CHECK(has(wells, {0, t.nwell_bottom, t.skirt_width, t.band_bottom}));
-    CHECK(has(wells, {cell.width - t.skirt_width, t.nwell_bottom, cell.width, t.core_bottom}));
     CHECK(core.x1 - island.x2 >= t.mixed_gap);
 
     // no Activ under the VSS rail; the TVSS ring's bottom side runs under the core to the right end

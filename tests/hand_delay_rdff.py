@@ -404,10 +404,12 @@ def leakage_runs(kit, netlist):
     for balloon in (0, 1):
         lines = [f".include {netlist}", f"vtvdd tvdd 0 {VDD}", "vtvss tvss 0 0", f"vvdd vdd 0 {VDD}", "vvss vss 0 0",
                  "vsave save 0 0", "vrestore restore 0 0", f"vd d 0 {VDD}",
-                 # the clock stores 1 at 0.5 ns and rises at 2 ns
-                 f"vclk clk 0 pwl(0 {VDD} 0.5n {VDD} {0.5 + RAMP_NS:g}n 0 2n 0 {2 + RAMP_NS:g}n {VDD})",
+                 # the clock stays high and the run starts from the state as the cell holds it, storing 1 with b
+                 # charged low, because a clock edge kicks b below ground and it takes microseconds to recover
+                 f"vclk clk 0 {VDD}",
                  f"xdut {' '.join(port.lower() for port in PORTS)} {CELL}",
                  f".ic v(xdut.bl)={VDD * balloon:g} v(xdut.blb)={VDD * (1 - balloon):g}",
+                 f".ic v(xdut.a)={VDD:g} v(xdut.x)=0 v(xdut.b)=0 v(xdut.r)={VDD:g} v(q)={VDD:g}",
                  ".option abstol=1e-15",
                  ".control", f"tran 10p {stop}n 0 1n",
                  f"let power = -{VDD}*(i(vtvdd)+i(vvdd)+i(vclk)+i(vd))",
@@ -492,6 +494,7 @@ def main():
     work = pathlib.Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
     failures = 0
+    misses = 0
 
     try:
         hand = hand_values(netlist, work)
@@ -536,11 +539,13 @@ def main():
               + (f": {caught[0]}" if caught else ""))
         failures += not caught
 
-        # the old order of the stack, with the blb-gated devices next to a, is run for its figures; at the drawn
-        # widths it moves each delay by well under the agreement, so it is not judged
+        # the old order of the stack, with the blb-gated devices next to a, should be refused; at the drawn widths
+        # it moves each delay by well under the agreement, so a miss is listed and does not fail the test
         copy = netlist_copy(netlist, copies, "old_order", old_order)
         moved = judge_balloon(balloon_runs(Kit(copies / "old_order"), copy, load), copy.name)
-        print(f"NOTE the copy with the old order of the RESTORE stack is {'refused' if moved else 'not refused'}")
+        print(("PASS " if moved else "MISS ") + "the copy with the old order of the RESTORE stack is refused"
+              + (f": {moved[0]}" if moved else ": both balloon states agree within 1 percent"))
+        misses += not moved
 
         for name, path in planted(liberty, work).items():
             caught = judge_liberty(root, path, hand)
@@ -561,7 +566,7 @@ def main():
         print(f"FAIL {error}")
         failures += 1
 
-    print(f"hand_delay_rdff: {failures} failed")
+    print(f"hand_delay_rdff: {failures} failed, {misses} listed misses")
     return 1 if failures else 0
 
 

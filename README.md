@@ -12,7 +12,7 @@ Each cell is written as a stick file (cells/NAME.stick) and drawn by zarthgen, a
 | zarth_tap | row-end NWell and substrate tie | VDD, VSS | drawn, DRC and LVS clean, rail-leakage bench |
 | zarth_fill_1 | one-site filler | VDD, VSS | drawn, DRC and LVS clean, rail-leakage bench |
 | zarth_hdrsw_x4 | PMOS header from TVDD to the VDD rail, off while SLEEP is high | SLEEP, TVDD, VDD, VSS | drawn in an always-on island, DRC and LVS clean, switch_dc bench met at both corners |
-| zarth_rdff_1 | falling-edge D flip-flop with a balloon latch on TVDD and TVSS | D, CLK, SAVE, RESTORE, Q, TVDD, TVSS, VDD, VSS | drawn on two always-on islands, DRC and LVS clean, capture, critical charge and restore checked after extraction, characterised at both corners with setup, hold and pulse widths; sleep current and area above their limits until the mixed redraw |
+| zarth_rdff_1 | falling-edge D flip-flop with a balloon latch on TVDD and TVSS | D, CLK, SAVE, RESTORE, Q, TVDD, TVSS, VDD, VSS | a mixed cell of 59 sites: core in an NWell on VDD, the always-on part in one short TVDD island; DRC and LVS clean, capture, critical charge, restore, sleep current and SAVE and RESTORE widths checked after extraction, characterised at both corners with setup, hold and pulse widths |
 
 The cells of the plan that are not drawn yet, and every figure that is not met, are listed in signoff/pending.
 
@@ -58,7 +58,7 @@ signoff/zarth.toml configures the library and includes the locked specification,
 | benches/leak/ | rail-leakage benches of zarth_tap and zarth_fill_1 |
 | benches/switch_dc/ | drop and off-leakage bench of zarth_hdrsw_x4 |
 | benches/header_study/ | the header study and the sizing search |
-| benches/rdff/ | capture, critical-charge, restore and strike checks of zarth_rdff_1 |
+| benches/rdff/ | critical-charge, restore and strike checks of zarth_rdff_1 |
 | benches/retention/, benches/hold/, benches/sleep_cycle/ | the retention, hold and sleep-cycle benches of zarth_rdff_1 behind zarth_hdrsw_x4 |
 | benches/dynamic/ | the clock-high limit of zarth_rdff_1 |
 | benches/sleep_leak/ | the TVDD current of zarth_rdff_1 in sleep for each stored bit, split by device group |

@@ -10,7 +10,7 @@ PASS, MISS, FAIL = "PASS", "MISS", "FAIL"
 TARGET_FC = 10.0
 # the second simulation strikes just below and just above the bisected charge
 CONFIRM_FACTORS = (0.95, 1.05)
-# the quasi-static drop ignores the node capacitance, so it bounds the simulated drop from above
+# simulated drop of SAVEB over the drop of the lumped node
 STRIKE_WINDOW = (0.6, 1.1)
 
 # set by main from --root
@@ -28,22 +28,29 @@ def drop_agrees(simulated, hand, window=STRIKE_WINDOW):
     return window[0] <= simulated / hand <= window[1]
 
 
+def condition(node):
+    return "sleep" if rdff.asleep(node) else "hold"
+
+
+def injected(netlist, node, state):
+    return netlist.with_lines(rdff.injection(netlist.node(node), state == 1, rdff.strike_time(node)))
+
+
 # design checks, each returns (status, name, text, row)
 
 def critical_charge(work, netlist, corner, node, state, bracket=None, tag=""):
     vdd = rdff.CORNERS[corner][1]
     bracket = bracket or rdff.BRACKET_FC
-    name = f"critical charge {corner} {node.upper()} holding {state}{tag}"
+    name = f"critical charge {corner} {node.upper()} holding {state} in {condition(node)}{tag}"
     folder = work / "charge" / f"{corner}_{node}_{state}{tag.replace(' ', '_').replace(',', '')}"
     try:
-        cell = netlist.with_lines(rdff.injection(netlist.node(node), state == 1, rdff.STRIKE_NS))
         deck = rdff.bisection_deck(corner, netlist, "cell.spice", node, state, bracket)
-        log = rdff.run(folder, deck, ROOT, cell_text=cell)
-        critical, held = rdff.read_bisection(log, state, vdd, bracket, where=folder)
+        log = rdff.run(folder, deck, ROOT, cell_text=injected(netlist, node, state))
+        critical, held = rdff.read_bisection(log, state, vdd, bracket, where=folder, partner=rdff.asleep(node))
     except rdff.BenchError as error:
         return FAIL, name, str(error), None
     text = f"critical charge {critical:.2f} fC (holds at {held:.2f} fC), target at least {TARGET_FC:g} fC"
-    row = (corner, node.upper(), state, critical, held)
+    row = (corner, node.upper(), state, condition(node), critical, held)
     return (PASS if critical >= TARGET_FC else MISS), name, text, row
 
 
@@ -53,15 +60,14 @@ def confirm_charge(work, netlist, corner, node, state, result):
     name = f"second simulation {corner} {node.upper()} holding {state}"
     if result[0] == FAIL or result[3] is None:
         return FAIL, name, "no bisected charge to confirm", None
-    critical = result[3][3]
+    critical = result[3][4]
     outcomes = []
     try:
         for factor in CONFIRM_FACTORS:
             charge = factor * critical
             folder = work / "confirm" / f"{corner}_{node}_{state}_{factor:g}"
-            cell = netlist.with_lines(rdff.injection(netlist.node(node), state == 1, rdff.STRIKE_NS))
             log = rdff.run(folder, rdff.strike_deck_at(corner, netlist, "cell.spice", node, state, charge),
-                           ROOT, cell_text=cell)
+                           ROOT, cell_text=injected(netlist, node, state))
             outcomes.append(rdff.read_strike(log, state, vdd, charge, where=folder))
     except rdff.BenchError as error:
         return FAIL, name, str(error), None
@@ -71,13 +77,13 @@ def confirm_charge(work, netlist, corner, node, state, result):
     return (PASS if outcomes == [False, True] else FAIL), name, words, None
 
 
-def injected_charge(work, netlist, corner):
+def injected_charge(work, netlist, corner, node, state):
     charge_fc = rdff.STRIKE_FC
-    name = f"injected charge {corner} {charge_fc:g} fC into A holding 1"
-    folder = work / "charge" / f"{corner}_integral"
+    name = f"injected charge {corner} {charge_fc:g} fC into {node.upper()} holding {state} in {condition(node)}"
+    folder = work / "charge" / f"{corner}_{node}_{state}_integral"
     try:
-        cell = netlist.with_lines(rdff.injection(netlist.node("a"), True, rdff.STRIKE_NS))
-        log = rdff.run(folder, rdff.charge_deck(corner, "cell.spice", 1, charge_fc), ROOT, cell_text=cell)
+        deck = rdff.charge_deck(corner, netlist, "cell.spice", node, state, charge_fc)
+        log = rdff.run(folder, deck, ROOT, cell_text=injected(netlist, node, state))
         measured = rdff.figures(log, ("q_integral",), folder)["q_integral"] * 1e15
     except rdff.BenchError as error:
         return FAIL, name, str(error), None
@@ -137,8 +143,9 @@ def restore(work, netlist, corner, saved, pulsed=True, tag=""):
 
 
 def strike(work, netlist, corner, node):
+    """hold: balloon at 1, core at 0 and D at 1 with CLK low"""
     vdd = rdff.CORNERS[corner][1]
-    name = f"strike {corner} {rdff.STRIKE_FC:g} fC on {node.upper()}, balloon 1, core 0, CLK low"
+    name = f"strike {corner} {rdff.STRIKE_FC:g} fC on {node.upper()} in hold, balloon 1, core 0, CLK low"
     folder = work / "strike" / f"{corner}_{node}"
     try:
         cell = netlist.with_lines(rdff.injection(netlist.node(node), True, rdff.RESTORE_AT))
@@ -147,8 +154,8 @@ def strike(work, netlist, corner, node):
                                     "a_most", "q_end", "bl_end"), folder)
     except rdff.BenchError as error:
         return FAIL, name, str(error), None
-    row = (corner, node.upper(), values["node_least"], values["blb_most"], values["bl_least"], values["a_most"],
-           values["q_end"])
+    row = (corner, node.upper(), "hold", values["node_least"], values["blb_most"], values["bl_least"],
+           values["a_most"])
     problem = set_up(values, 1, vdd)
     if problem:
         return MISS, name, f"not set up, {problem}, {volts(values)}", row + ("not set up",)
@@ -157,28 +164,64 @@ def strike(work, netlist, corner, node):
     return (PASS if held else MISS), name, volts(values), row + ("held" if held else "disturbed",)
 
 
-def strike_estimate(work, netlist, corner, strike_result):
-    """the simulated drop of SAVEB against the drop at which its on device carries the pulse peak"""
+def sleep_strike(work, netlist, corner, node):
+    """sleep: balloon at 1, VDD and every input at 0 V; A is the output of the RESTORE path"""
+    vdd = rdff.CORNERS[corner][1]
+    name = f"strike {corner} {rdff.STRIKE_FC:g} fC on {node.upper()} in sleep, balloon 1, VDD at 0 V"
+    folder = work / "strike" / f"{corner}_{node}_sleep"
+    try:
+        cell = netlist.with_lines(rdff.injection(netlist.node(node), True, rdff.SLEEP_STRIKE_NS))
+        log = rdff.run(folder, rdff.sleep_strike_deck(corner, netlist, "cell.spice", node), ROOT, cell_text=cell)
+        values = rdff.figures(log, ("bl_before", "blb_before", "a_before", "node_least", "bl_least", "blb_most",
+                                    "a_most", "bl_end", "blb_end"), folder)
+    except rdff.BenchError as error:
+        return FAIL, name, str(error), None
+    row = (corner, node.upper(), "sleep", values["node_least"], values["blb_most"], values["bl_least"],
+           values["a_most"])
+    if not (rdff.at_rail(values["bl_before"], 1, vdd) and rdff.at_rail(values["blb_before"], 0, vdd)
+            and rdff.at_rail(values["a_before"], 0, vdd)):
+        return MISS, name, f"not set up, {volts(values)}", row + ("not set up",)
+    held = (rdff.at_rail(values["bl_least"], 1, vdd) and rdff.at_rail(values["blb_most"], 0, vdd)
+            and rdff.at_rail(values["a_most"], 0, vdd)
+            and rdff.at_rail(values["bl_end"], 1, vdd) and rdff.at_rail(values["blb_end"], 0, vdd))
+    return (PASS if held else MISS), name, volts(values), row + ("held" if held else "disturbed",)
+
+
+def lumped_estimate(work, netlist, corner):
+    """the capacitance of SAVEB in the hold strike and the drop of a lumped node of that capacitance"""
+    vdd = rdff.CORNERS[corner][1]
+    folder = work / "strike" / f"{corner}_saveb_capacitance"
+    log = rdff.run(folder, rdff.capacitance_deck(corner, netlist, netlist.path, "saveb"), ROOT)
+    values = rdff.figures(log, ("node_capacitance", "bl_level", "a_level"), folder)
+    if not (rdff.at_rail(values["bl_level"], 1, vdd) and rdff.at_rail(values["a_level"], 0, vdd)):
+        raise rdff.BenchError(f"{folder}: not in the hold strike state, {volts(values)}")
+    folder = work / "strike" / f"{corner}_on_device"
+    log = rdff.run(folder, rdff.on_device_deck(corner, netlist, "saveb", "save", values["node_capacitance"]), ROOT)
+    values.update(rdff.figures(log, ("threshold", "i_saturated", "i_open", "lumped_drop"), folder))
+    values["opening"] = rdff.read_opening(log, values["threshold"], where=folder)[0]
+    return values
+
+
+def strike_estimate(corner, estimate, strike_result):
+    """the simulated drop of SAVEB in hold against the drop of the lumped node"""
     vdd = rdff.CORNERS[corner][1]
     name = f"strike hand estimate {corner} SAVEB"
-    folder = work / "strike" / f"{corner}_on_device"
     try:
-        log = rdff.run(folder, rdff.on_device_deck(corner, netlist, "saveb", "save"), ROOT)
-        values = rdff.figures(log, ("threshold", "i_saturated", "drop_at_peak", "i_open"), folder)
+        values = estimate.result()
     except rdff.BenchError as error:
         return FAIL, name, str(error), None
     if strike_result[0] == FAIL or strike_result[3] is None:
         return FAIL, name, "no strike on SAVEB to compare", None
-    simulated = vdd - strike_result[3][2]
-    hand = values["drop_at_peak"]
+    simulated = vdd - strike_result[3][3]
+    hand = values["lumped_drop"]
     peak = rdff.STRIKE_FC * 1e-15 / (rdff.TAU_FALL - rdff.TAU_RISE) * rdff.pulse_peak_fraction()
-    opening = values["i_open"] / rdff.pulse_peak_fraction() * (rdff.TAU_FALL - rdff.TAU_RISE) * 1e15
-    row = (corner, values["i_saturated"] * 1e6, peak * 1e6, hand, simulated, values["threshold"], opening)
+    row = (corner, values["i_saturated"] * 1e6, peak * 1e6, values["node_capacitance"] * 1e15, hand, simulated,
+           values["threshold"], values["opening"])
     text = (f"pulse peak {peak * 1e6:.1f} uA, on device {values['i_saturated'] * 1e6:.1f} uA saturated, "
-            f"carries the peak at a drop of {hand:.3f} V, simulated drop {simulated:.3f} V, "
+            f"node {values['node_capacitance'] * 1e15:.2f} fF, lumped drop {hand:.3f} V, simulated drop {simulated:.3f} V, "
             f"ratio {simulated / hand if hand else float('nan'):.3f}, window {STRIKE_WINDOW[0]:g} to {STRIKE_WINDOW[1]:g}, "
             f"threshold {values['threshold']:.3f} V at {rdff.THRESHOLD_CURRENT * 1e6:g} uA, "
-            f"the path opens above about {opening:.1f} fC")
+            f"the lumped node reaches it above {values['opening']:.2f} fC")
     # a disagreement means that the strike figure cannot be trusted, so it fails the run
     return (PASS if drop_agrees(simulated, hand) else FAIL), name, text, row
 
@@ -238,12 +281,18 @@ def file_cases(cases_folder):
     for case in cases["bisection"]:
         text = (cases_folder / case["log"]).read_text() if case["log"] else ""
         bracket = tuple(case.get("bracket", rdff.BRACKET_FC))
-        problem = expect(lambda: rdff.read_bisection(text, case["state"], case["vdd"], bracket, where=case["name"])[0],
+        problem = expect(lambda: rdff.read_bisection(text, case["state"], case["vdd"], bracket, where=case["name"],
+                                                     partner=case.get("partner", False))[0],
                          case, rdff.BenchError)
         results.append((case["name"], problem))
     for case in cases["strikes"]:
         results.append((case["name"], expect(lambda: rdff.read_strike(case["text"], case["state"], case["vdd"],
-                                                                      case["charge"], where=case["name"]),
+                                                                      case["charge"], where=case["name"],
+                                                                      partner=case.get("partner", False)),
+                                             case, rdff.BenchError)))
+    for case in cases["openings"]:
+        text = (cases_folder / case["log"]).read_text() if case["log"] else ""
+        results.append((case["name"], expect(lambda: rdff.read_opening(text, case["threshold"], where=case["name"])[0],
                                              case, rdff.BenchError)))
     for case in cases["logs"]:
         results.append((case["name"], expect(lambda: rdff.check_log(case["text"], case["name"]), case, rdff.BenchError)))
@@ -254,7 +303,8 @@ def file_cases(cases_folder):
         def action():
             netlist = rdff.Netlist(cases_folder / case["file"])
             if case.get("on_device"):
-                return rdff.on_device_deck("tt_1p20V_25C", netlist, "saveb", "save").count("\nxdrain")
+                deck = rdff.on_device_deck("tt_1p20V_25C", netlist, "saveb", "save", case.get("capacitance", 4e-15))
+                return deck.count("\nxdrain")
             if case.get("plant"):
                 planted = rdff.restore_from_bl(netlist).splitlines()
                 return sum(before != after for before, after in zip(netlist.lines, planted))
@@ -266,12 +316,13 @@ def file_cases(cases_folder):
 def run_cases(work, netlist, corner, cases_folder):
     """checks of the checks that run ngspice"""
     results = []
-    for bracket, says in (((60.0, 100.0), "both ends flip"), ((1.0, 2.0), "both ends hold")):
-        status, name, text, _ = critical_charge(work / "cases", netlist, corner, "a", 1, bracket,
+    for node, bracket, says in (("a", (60.0, 100.0), "both ends flip"), ("a", (1.0, 2.0), "both ends hold"),
+                                ("bl", (1.0, 2.0), "both ends hold")):
+        status, name, text, _ = critical_charge(work / "cases", netlist, corner, node, 1, bracket,
                                                 f", bracket {bracket[0]:g} to {bracket[1]:g} fC")
         good = status == FAIL and says in text
-        results.append((f"real bisection from {bracket[0]:g} fC to {bracket[1]:g} fC fails: {text}",
-                        None if good else f"read as {status}"))
+        results.append((f"real bisection of {node.upper()} in {condition(node)} from {bracket[0]:g} fC to "
+                        f"{bracket[1]:g} fC fails: {text}", None if good else f"read as {status}"))
 
     # a capture read past the end of the transient
     deck = rdff.capture_deck(corner, netlist, netlist.path, 1, rdff.SLEWS_NS[0], 0.0)
@@ -349,7 +400,7 @@ def main():
             raise rdff.BenchError(f"no netlist at {source}")
         shutil.copyfile(source, snapshot)
         netlist = rdff.Netlist(snapshot)
-        for node in ("a", "r", "bl", "blb", "saveb", "restoreb", "clkb"):
+        for node in ("a", "r", "x", "b", "bl", "blb", "saveb", "restoreb", "clkb"):
             netlist.node(node)
     except rdff.BenchError as error:
         print(f"FAIL netlist: {error}")
@@ -361,31 +412,38 @@ def main():
     # longest runs first
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         charges = {(corner, node, state): pool.submit(critical_charge, work, netlist, corner, node, state)
-                   for corner in corners for node in ("a", "r") for state in (1, 0)}
+                   for corner in corners for node in ("a", "r", "bl", "blb") for state in (1, 0)}
         ngspice_cases = pool.submit(run_cases, work, netlist, case_corner, cases_folder)
-        integral = pool.submit(injected_charge, work, netlist, case_corner)
-        restores = [pool.submit(restore, work, netlist, corner, saved, pulsed)
-                    for corner in corners for saved in (1, 0) for pulsed in (True, False)]
+        estimates = {corner: pool.submit(lumped_estimate, work, netlist, corner) for corner in corners}
         strikes = {(corner, node): pool.submit(strike, work, netlist, corner, node)
                    for corner in corners for node in ("saveb", "restoreb", "clkb")}
-        estimates = [pool.submit(strike_estimate, work, netlist, corner, strikes[(corner, "saveb")].result())
-                     for corner in corners]
+        sleep_strikes = [pool.submit(sleep_strike, work, netlist, corner, node)
+                         for corner in corners for node in ("saveb", "restoreb")]
+        integrals = [pool.submit(injected_charge, work, netlist, case_corner, node, 1) for node in ("a", "bl")]
+        restores = [pool.submit(restore, work, netlist, corner, saved, pulsed)
+                    for corner in corners for saved in (1, 0) for pulsed in (True, False)]
+        confirms = [pool.submit(confirm_charge, work, netlist, corner, "a", 1, charges[(corner, "a", 1)].result())
+                    for corner in corners]
+        bisected = charges[(case_corner, "a", 1)].result()
+        wrong_charges = {}
+        for factor in (2.0, 0.5):
+            if bisected[3] is not None:
+                wrong = bisected[:3] + (bisected[3][:4] + (factor * bisected[3][4],) + bisected[3][5:],)
+                wrong_charges[factor] = pool.submit(confirm_charge, work / "cases", netlist, case_corner, "a", 1, wrong)
 
         design = [future.result() for future in charges.values()]
-        design += [confirm_charge(work, netlist, corner, "a", 1, charges[(corner, "a", 1)].result())
-                   for corner in corners]
-        design.append(integral.result())
+        design += [future.result() for future in confirms]
+        design += [future.result() for future in integrals]
         design += [result for future in restores for result in future.result()]
         design += [future.result() for future in strikes.values()]
-        design += [future.result() for future in estimates]
+        design += [future.result() for future in sleep_strikes]
+        design += [strike_estimate(corner, estimates[corner], strikes[(corner, "saveb")].result()) for corner in corners]
         checks = window_cases() + file_cases(cases_folder) + ngspice_cases.result()
-        bisected = charges[(case_corner, "a", 1)].result()
         for factor in (2.0, 0.5):
-            if bisected[3] is None:
+            if factor not in wrong_charges:
                 checks.append((f"second simulation of a charge {factor:g} times the bisected one", "no bisected charge"))
                 continue
-            wrong = bisected[:3] + (bisected[3][:3] + (factor * bisected[3][3],) + bisected[3][4:],)
-            status, _, text, _ = confirm_charge(work / "cases", netlist, case_corner, "a", 1, wrong)
+            status, _, text, _ = wrong_charges[factor].result()
             checks.append((f"second simulation of a charge {factor:g} times the bisected one is refused: {text}",
                            None if status == FAIL else f"read as {status}"))
 
@@ -402,12 +460,11 @@ def main():
         if problem:
             failures.append(f"check: {name}")
 
-    table("Critical charge", ("corner", "node", "state", "critical fC", "holds at fC"),
-          [result[3] for result in design if result[1].startswith("critical") and result[3]],
-          ("%s", "%s", "%d", "%.2f", "%.2f"))
     rows = [result[3] for result in design if result[1].startswith("critical") and result[3]]
+    table("Critical charge", ("corner", "node", "state", "condition", "critical fC", "holds at fC"), rows,
+          ("%s", "%s", "%d", "%s", "%.2f", "%.2f"))
     for corner in corners:
-        corner_rows = [(f"{row[1]} holding {row[2]}", row[3]) for row in rows if row[0] == corner]
+        corner_rows = [(f"{row[1]} holding {row[2]} in {row[3]}", row[4]) for row in rows if row[0] == corner]
         if corner_rows:
             label, value = rdff.least(corner_rows)
             print(f"least critical charge {corner}: {value:.2f} fC, {label}")
@@ -415,16 +472,16 @@ def main():
                       "result"),
           [result[3] for result in design if "restore" in result[1].split()[0:2] and result[3]],
           ("%s", "%d", "%s", "%.3f", "%.3f", "%.3f", "%.3f", "%.3f", "%s"))
-    table(f"Strike of {rdff.STRIKE_FC:g} fC", ("corner", "node", "node least V", "BLB most V", "BL least V",
-                                               "A most V", "Q end V", "result"),
+    table(f"Strike of {rdff.STRIKE_FC:g} fC", ("corner", "node", "condition", "node least V", "BLB most V",
+                                               "BL least V", "A most V", "result"),
           [result[3] for result in design if result[1].startswith("strike ") and "hand" not in result[1] and result[3]],
-          ("%s", "%s", "%.3f", "%.4f", "%.4f", "%.4f", "%.3g", "%s"))
+          ("%s", "%s", "%s", "%.3f", "%.4f", "%.4f", "%.4f", "%s"))
 
-    table(f"Hand estimate of a {rdff.STRIKE_FC:g} fC strike on SAVEB",
-          ("corner", "on device saturated uA", "pulse peak uA", "hand drop V", "simulated drop V", "threshold V",
-           "opens above fC"),
+    table(f"Lumped estimate of a {rdff.STRIKE_FC:g} fC strike on SAVEB in hold",
+          ("corner", "on device saturated uA", "pulse peak uA", "node fF", "lumped drop V", "simulated drop V",
+           "threshold V", "opens above fC"),
           [result[3] for result in design if result[1].startswith("strike hand") and result[3]],
-          ("%s", "%.1f", "%.1f", "%.3f", "%.3f", "%.3f", "%.1f"))
+          ("%s", "%.1f", "%.1f", "%.2f", "%.3f", "%.3f", "%.3f", "%.2f"))
 
     print()
     for name in misses:

@@ -97,22 +97,60 @@ class Netlist:
         return "\n".join(lines) + "\n"
 
 
+def transistors(netlist):
+    """(line index, words) of every kit transistor of the cell"""
+    found = []
+    for index in range(netlist.start + 1, netlist.end):
+        words = netlist.lines[index].split()
+        if len(words) >= 6 and words[0][0].lower() in "xm" and words[5].lower().startswith("sg13_lv_"):
+            found.append((index, words))
+    return found
+
+
+def stacks_from(netlist, nodes):
+    """Line indices of the devices in series from a diffusion on nodes, followed through every net that
+    joins exactly two diffusions and no gate or port."""
+    devices = transistors(netlist)
+    ends, gates = {}, set()
+    for _, words in devices:
+        for net in (words[1].lower(), words[3].lower()):
+            ends.setdefault(net, []).append(words)
+        gates.add(words[2].lower())
+
+    def inner(net):
+        return len(ends.get(net, [])) == 2 and net not in gates and net not in PORTS
+
+    line_of = {id(words): index for index, words in devices}
+    found = set()
+    for index, words in devices:
+        diffusions = [words[1].lower(), words[3].lower()]
+        if sum(net in nodes for net in diffusions) != 1:
+            continue
+        current, net = words, diffusions[1] if diffusions[0] in nodes else diffusions[0]
+        found.add(index)
+        while inner(net):
+            current = next((other for other in ends[net] if other is not current), None)
+            if current is None:
+                break
+            found.add(line_of[id(current)])
+            net = current[3].lower() if current[1].lower() == net else current[1].lower()
+    return found
+
+
 def restore_from_bl(netlist):
-    """The netlist with the restore devices gated by BL instead of BLB, so that a restore writes the inverse."""
-    a_nodes, blb_nodes, bl = netlist.pieces("a"), netlist.pieces("blb"), netlist.node("bl")
+    """The netlist with the BLB-gated devices of the RESTORE stacks gated by BL, so that a restore writes
+    the inverse. The stacks are found by connection from A, so either order of a stack is planted."""
+    blb_nodes, bl = netlist.pieces("blb"), netlist.node("bl")
     lines = list(netlist.lines)
     moved = 0
-    for index in range(netlist.start + 1, netlist.end):
+    for index in sorted(stacks_from(netlist, netlist.pieces("a"))):
         words = lines[index].split()
-        if len(words) < 6 or words[0][0].lower() not in "xm" or not words[5].lower().startswith("sg13_lv_"):
-            continue
-        drain, gate, source = (word.lower() for word in words[1:4])
-        if gate in blb_nodes and (drain in a_nodes or source in a_nodes):
+        if words[2].lower() in blb_nodes:
             words[2] = bl
             lines[index] = " ".join(words)
             moved += 1
     if moved < 2:
-        raise BenchError(f"{netlist.path}: {moved} restore devices between BLB and A, expected at least 2")
+        raise BenchError(f"{netlist.path}: {moved} restore devices gated by BLB in stacks from A, expected at least 2")
     return "\n".join(lines) + "\n"
 
 
@@ -136,9 +174,9 @@ def header(title, corner, include=None, kit=KIT):
     return text + (f".include {include}\n" if include else "")
 
 
-def supplies(corner):
+def supplies(corner, awake=True):
     vdd = CORNERS[corner][1]
-    return (f"vvdd vdd 0 {vdd}\nvtvdd tvdd 0 {vdd}\n"
+    return (f"vvdd vdd 0 {vdd if awake else 0}\nvtvdd tvdd 0 {vdd}\n"
             f"xdut d clk save restore q tvdd 0 vdd 0 {CELL}\n")
 
 
@@ -204,26 +242,59 @@ def hold_deck(corner, include, title, state, control):
             + control + ".end\n")
 
 
+def sleep_deck(corner, netlist, include, title, bit, control):
+    """VDD, D, CLK, SAVE and RESTORE at 0 V and TVDD at the supply, with the balloon set to bit"""
+    vdd = CORNERS[corner][1]
+    bl, blb = netlist.node("bl"), netlist.node("blb")
+    return (header(title, corner, include) + supplies(corner, awake=False) +
+            "vclk clk 0 0\nvd d 0 0\nvsave save 0 0\nvrestore restore 0 0\n"
+            f".nodeset v(xdut.{bl})={bit * vdd:.6g} v(xdut.{blb})={(1 - bit) * vdd:.6g}\n"
+            + control + ".end\n")
+
+
+# the balloon nodes are struck in sleep, the core nodes in hold
+PARTNERS = {"bl": "blb", "blb": "bl"}
 STRIKE_NS = 2.0
+SLEEP_STRIKE_NS = 0.5
 # a charge close to the critical one leaves the extracted loop near its balance point for a few ns at ss,
 # so the bit is read well after that
 SETTLE_NS = 10.0
+MAX_STEP = "2p"
+
+
+def asleep(node):
+    return node in PARTNERS
+
+
+def strike_time(node):
+    return SLEEP_STRIKE_NS if asleep(node) else STRIKE_NS
+
+
+def balloon_bit(node, state):
+    """the bit of BL while node holds state"""
+    return state if node == "bl" else 1 - state
 
 
 def bisection_deck(corner, netlist, include, node, state, bracket_fc=BRACKET_FC, steps=BISECTION_STEPS):
+    """A core node is read with Q, which holds the same bit, and a balloon node with its partner, which
+    holds the other."""
     vdd = CORNERS[corner][1]
     probe = netlist.node(node)
-    read = STRIKE_NS + SETTLE_NS
+    read = strike_time(node) + SETTLE_NS
     flips = "lt" if state else "gt"
     low, high = (charge * 1e-15 for charge in bracket_fc)
+    if asleep(node):
+        witness, witness_probe, decider = "partner", f"v(xdut.{netlist.node(PARTNERS[node])})", "node_end"
+    else:
+        witness, witness_probe, decider = "q", "v(q)", "q_end"
 
     def step(variable):
         return (f"alterparam qinj = ${variable}\nreset\n"
-                f"tran 1p {read + 0.5:.6g}n 0 1p\n"
-                f"meas tran q_end find v(q) at={read:.6g}n\n"
+                f"tran 1p {read + 0.5:.6g}n 0 {MAX_STEP}\n"
+                f"meas tran {witness}_end find {witness_probe} at={read:.6g}n\n"
                 f"meas tran node_end find v(xdut.{probe}) at={read:.6g}n\n"
-                f'echo "step qinj = ${variable} q_end = $&q_end node_end = $&node_end"\n'
-                f"let flipped = q_end {flips} {vdd / 2:.6g}\n")
+                f'echo "step qinj = ${variable} {witness}_end = $&{witness}_end node_end = $&node_end"\n'
+                f"let flipped = {decider} {flips} {vdd / 2:.6g}\n")
 
     control = (".param qinj=1f\n.control\n"
                f"set low = {low:.6g}\nset high = {high:.6g}\n"
@@ -237,16 +308,19 @@ def bisection_deck(corner, netlist, include, node, state, bracket_fc=BRACKET_FC,
                + step("middle") +
                "if flipped\nset high = $middle\nelse\nset low = $middle\nend\n"
                "end\nend\n.endc\n")
+    if asleep(node):
+        title = f"{CELL} critical charge of {node.upper()} holding {state} in sleep, {corner}"
+        return sleep_deck(corner, netlist, include, title, balloon_bit(node, state), control)
     title = f"{CELL} critical charge of {node.upper()} holding {state}, {corner}"
     return hold_deck(corner, include, title, state, control)
 
 
 def strike_deck_at(corner, netlist, include, node, state, charge_fc):
-    """one strike of a fixed charge, echoed as a bisection step"""
+    """one strike of a fixed charge on a core node, echoed as a bisection step"""
     probe = netlist.node(node)
     read = STRIKE_NS + SETTLE_NS
     control = (f".param qinj={charge_fc:.6g}f\n.control\n"
-               f"tran 1p {read + 0.5:.6g}n 0 1p\n"
+               f"tran 1p {read + 0.5:.6g}n 0 {MAX_STEP}\n"
                f"meas tran q_end find v(q) at={read:.6g}n\n"
                f"meas tran node_end find v(xdut.{probe}) at={read:.6g}n\n"
                f'echo "step qinj = {charge_fc * 1e-15:.6g} q_end = $&q_end node_end = $&node_end"\n'
@@ -255,13 +329,16 @@ def strike_deck_at(corner, netlist, include, node, state, charge_fc):
     return hold_deck(corner, include, title, state, control)
 
 
-def charge_deck(corner, include, state, charge_fc):
-    read = STRIKE_NS + SETTLE_NS
+def charge_deck(corner, netlist, include, node, state, charge_fc):
+    read = strike_time(node) + SETTLE_NS
     control = (f".param qinj={charge_fc}f\n.control\n"
-               f"tran 1p {read + 0.5:.6g}n 0 1p\n" +
+               f"tran 1p {read + 0.5:.6g}n 0 {MAX_STEP}\n" +
                measures([("q_integral", f"integ i(v.xdut.vinject) from=0 to={read:.6g}n")]) +
                ".endc\n")
-    title = f"{CELL} charge of a {charge_fc} fC pulse, {corner}"
+    if asleep(node):
+        title = f"{CELL} charge of a {charge_fc} fC pulse into {node.upper()} in sleep, {corner}"
+        return sleep_deck(corner, netlist, include, title, balloon_bit(node, state), control)
+    title = f"{CELL} charge of a {charge_fc} fC pulse into {node.upper()}, {corner}"
     return hold_deck(corner, include, title, state, control)
 
 
@@ -312,6 +389,7 @@ def strike_deck(corner, netlist, include, node, charge_fc=STRIKE_FC):
     window = f"from={RESTORE_AT - 0.5:.6g}n to={END_READ:.6g}n"
     return (header(title, corner, include) + supplies(corner) + f".param qinj={charge_fc}f\n" +
             retention_waves(vdd, 1, False, 1) +
+            # with MAX_STEP the transient aborts at the last edge of D, so this deck keeps 1 ps
             f".control\ntran 1p {END_READ + 0.5:.6g}n 0 1p\n" +
             measures(set_up_measures(netlist) +
                      [("node_least", f"min v(xdut.{struck}) {window}"),
@@ -323,18 +401,71 @@ def strike_deck(corner, netlist, include, node, charge_fc=STRIKE_FC):
             ".endc\n.end\n")
 
 
+SLEEP_WATCH_NS = 6.0
+
+
+def sleep_strike_deck(corner, netlist, include, node, charge_fc=STRIKE_FC):
+    """balloon at 1 in sleep, the node struck towards TVSS at SLEEP_STRIKE_NS"""
+    a, bl, blb, struck = netlist.node("a"), netlist.node("bl"), netlist.node("blb"), netlist.node(node)
+    before = SLEEP_STRIKE_NS - 0.1
+    end = SLEEP_STRIKE_NS + SLEEP_WATCH_NS
+    window = f"from={before:.6g}n to={end:.6g}n"
+    title = f"{CELL} {charge_fc} fC strike on {node.upper()} in sleep, balloon at 1, {corner}"
+    control = (f".param qinj={charge_fc}f\n.control\ntran 1p {end + 0.5:.6g}n 0 {MAX_STEP}\n" +
+               measures([("bl_before", f"find v(xdut.{bl}) at={before:.6g}n"),
+                         ("blb_before", f"find v(xdut.{blb}) at={before:.6g}n"),
+                         ("a_before", f"find v(xdut.{a}) at={before:.6g}n"),
+                         ("node_least", f"min v(xdut.{struck}) {window}"),
+                         ("bl_least", f"min v(xdut.{bl}) {window}"),
+                         ("blb_most", f"max v(xdut.{blb}) {window}"),
+                         ("a_most", f"max v(xdut.{a}) {window}"),
+                         ("bl_end", f"find v(xdut.{bl}) at={end:.6g}n"),
+                         ("blb_end", f"find v(xdut.{blb}) at={end:.6g}n")]) +
+               ".endc\n")
+    return sleep_deck(corner, netlist, include, title, 1, control)
+
+
 def pulse_peak_fraction():
     """peak of exp(-t/tau_fall) - exp(-t/tau_rise)"""
     time = TAU_RISE * TAU_FALL / (TAU_FALL - TAU_RISE) * math.log(TAU_FALL / TAU_RISE)
     return math.exp(-time / TAU_FALL) - math.exp(-time / TAU_RISE)
 
 
+PROBE_HZ = 1e9
+# the nodes of the hold strike: balloon at 1, core at 0
+HOLD_STRIKE_LEVELS = {"bl": 1, "blb": 0, "a": 0, "r": 0, "x": 1, "b": 1}
+
+
+def capacitance_deck(corner, netlist, include, node):
+    """The capacitance of node, from the imaginary part of its admittance at PROBE_HZ, at the operating point
+    of the hold strike (D at 1, CLK, SAVE and RESTORE low)."""
+    vdd = CORNERS[corner][1]
+    probe = netlist.node(node)
+    nodeset = " ".join(f"v(xdut.{netlist.node(name)})={level * vdd:.6g}" for name, level in HOLD_STRIKE_LEVELS.items())
+    levels = "".join(f'let level = v(xdut.{netlist.node(name)})\necho "{name}_level = $&level"\n'
+                     for name in ("bl", "a"))
+    title = f"{CELL} capacitance of {node.upper()} in the hold strike, {corner}"
+    return (header(title, corner, include) + supplies(corner) +
+            f"vclk clk 0 0\nvd d 0 {vdd}\nvsave save 0 0\nvrestore restore 0 0\n"
+            f"iprobe 0 xdut.{probe} dc 0 ac 1\n"
+            f".nodeset {nodeset}\n"
+            ".control\nop\n" + levels +
+            f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}\n"
+            f"let node_capacitance = imag(1 / v(xdut.{probe})) / (2 * pi * {PROBE_HZ:g})\n"
+            'echo "node_capacitance = $&node_capacitance"\n'
+            ".endc\n.end\n")
+
+
 THRESHOLD_CURRENT = 1e-6
+LUMP_STRIKE_NS = 0.1
+LUMP_END_NS = 1.5
 
 
-def on_device_deck(corner, netlist, node, gate):
-    """The PMOS fingers that hold node high while gate is low, copied out of the cell and swept:
-    first the gate with the full supply across them, then the drain with the gate at 0 V."""
+def on_device_deck(corner, netlist, node, gate, capacitance):
+    """The PMOS fingers that hold node high while gate is low, copied out of the cell: first the gate swept
+    with the full supply across them, then the drain with the gate at 0 V. Then the fingers hold a lumped
+    node of the given capacitance (F) against the pulse, once at STRIKE_FC and in a bisection of the least
+    charge whose drop reaches the threshold."""
     vdd = CORNERS[corner][1]
     node_pieces, gate_pieces = netlist.pieces(node), netlist.pieces(gate)
     fingers = []
@@ -345,29 +476,58 @@ def on_device_deck(corner, netlist, node, gate):
             fingers.append(" ".join(words[5:]))
     if not fingers:
         raise BenchError(f"{netlist.path}: no sg13_lv_pmos from {gate.upper()} on {node.upper()}")
+    if not capacitance > 0:
+        raise BenchError(f"{netlist.path}: a node capacitance of {capacitance:g} F")
     devices = "".join(f"xdrain{index} drain 0 tvdd tvdd {finger}\nxgate{index} full gate tvdd tvdd {finger}\n"
+                      f"xlump{index} lump 0 tvdd tvdd {finger}\n"
                       for index, finger in enumerate(fingers))
-    peak = STRIKE_FC * 1e-15 / (TAU_FALL - TAU_RISE) * pulse_peak_fraction()
+    pulse = (f"exp(0 {{qinj/{TAU_FALL - TAU_RISE:.6g}}} {LUMP_STRIKE_NS}n {TAU_RISE:.6g} "
+             f"{LUMP_STRIKE_NS}n {TAU_FALL:.6g})")
+    low, high = (charge * 1e-15 for charge in BRACKET_FC)
+
+    def lumped(variable):
+        return (f"alterparam qinj = ${variable}\nreset\n"
+                f"tran 1p {LUMP_END_NS:g}n 0 1p\n"
+                "meas tran lump_least min v(lump)\n"
+                f"let drop = {vdd} - lump_least\n")
+
+    def step(variable):
+        return (lumped(variable) +
+                f'echo "opening qinj = ${variable} drop = $&drop"\n'
+                "let opened = drop ge $threshold\n")
+
     title = f"{CELL} PMOS holding {node.upper()} high, {corner}"
     return (header(title, corner) +
             f"vtvdd tvdd 0 {vdd}\nvdrain drain 0 {vdd}\nvgate gate 0 {vdd}\nvfull full 0 0\n" + devices +
+            f"clump lump 0 {capacitance:.6g}\niinject lump 0 {pulse}\n.param qinj={STRIKE_FC:g}f\n"
             ".control\n"
             f"dc vgate {vdd} 0 -1m\n"
             f"meas dc gate_on when i(vfull)={THRESHOLD_CURRENT:g} cross=1\n"
             f"let threshold = {vdd} - gate_on\n"
             'echo "threshold = $&threshold"\n'
-            # the second sweep opens a new plot, so the threshold is carried as a variable
+            # each analysis opens a new plot, so the threshold is carried as a variable
             'set drain_open = "$&gate_on"\n'
+            'set threshold = "$&threshold"\n'
             f"dc vdrain {vdd} 0 -1m\n"
             # the end point is read by index, because at=0 can fall just past the last swept point
             "let currents = i(vdrain)\n"
             "let i_saturated = currents[length(currents) - 1]\n"
-            f"meas dc drain_at_peak when i(vdrain)={peak:.6g} cross=1\n"
             "meas dc i_open find i(vdrain) at=$drain_open\n"
-            f"let drop_at_peak = {vdd} - drain_at_peak\n"
             'echo "i_saturated = $&i_saturated"\n'
-            'echo "drop_at_peak = $&drop_at_peak"\n'
             'echo "i_open = $&i_open"\n'
+            f"set strike = {STRIKE_FC * 1e-15:.6g}\n"
+            + lumped("strike") +
+            'echo "lumped_drop = $&drop"\n'
+            f"set low = {low:.6g}\nset high = {high:.6g}\n"
+            + step("low") + 'set low_opened = "$&opened"\n'
+            + step("high") + 'set high_opened = "$&opened"\n'
+            "if ($low_opened eq 0) and ($high_opened eq 1)\n"
+            f"repeat {BISECTION_STEPS}\n"
+            "let middle = ($low + $high) / 2\n"
+            'set middle = "$&middle"\n'
+            + step("middle") +
+            "if opened\nset high = $middle\nelse\nset low = $middle\nend\n"
+            "end\nend\n"
             ".endc\n.end\n")
 
 
@@ -437,62 +597,86 @@ def charge_agrees(measured, analytic, window=CHARGE_WINDOW):
     return abs(measured / analytic - 1) <= window
 
 
-def flipped(record, state, vdd, where):
-    """whether a strike of (charge, q_end, node_end) flipped a node that held state"""
-    charge, q_end, node_end = record
-    if at_rail(q_end, 1 - state, vdd) and at_rail(node_end, 1 - state, vdd):
+def flipped(record, state, vdd, where, partner=False):
+    """Whether a strike of (charge, witness end, node end) flipped a node that held state. The witness is Q,
+    which holds the node's bit, or the balloon partner, which holds the other."""
+    charge, witness_end, node_end = record
+    witness = 1 - state if partner else state
+    if at_rail(witness_end, 1 - witness, vdd) and at_rail(node_end, 1 - state, vdd):
         return True
-    if at_rail(q_end, state, vdd) and at_rail(node_end, state, vdd):
+    if at_rail(witness_end, witness, vdd) and at_rail(node_end, state, vdd):
         return False
-    raise BenchError(f"{where}: undecided at {charge * 1e15:.4g} fC, Q {q_end:.4g} V, node {node_end:.4g} V")
+    name = "partner" if partner else "Q"
+    raise BenchError(f"{where}: undecided at {charge * 1e15:.4g} fC, {name} {witness_end:.4g} V, node {node_end:.4g} V")
 
 
-def step_records(log, where):
-    """(charge, q_end, node_end) of every step line of a strike log"""
+def step_records(log, where, partner=False):
+    """(charge, witness end, node end) of every step line of a strike log"""
+    witness = "partner" if partner else "q"
     records = []
     for line in re.findall(r"^step .*$", log, re.M):
-        match = re.fullmatch(r"step qinj = (\S+) q_end = (\S*) node_end = (\S*)", line.strip())
+        match = re.fullmatch(rf"step qinj = (\S+) {witness}_end = (\S*) node_end = (\S*)", line.strip())
         if not match:
             raise BenchError(f"{where}: garbled line '{line.strip()}'")
         records.append(tuple(number(text, f"{where}: '{line.strip()}'") for text in match.groups()))
     return records
 
 
-def read_strike(log, state, vdd, charge_fc, where="strike"):
+def read_strike(log, state, vdd, charge_fc, where="strike", partner=False):
     """whether the one strike of a strike_deck_at log flipped the node"""
-    records = step_records(log, where)
+    records = step_records(log, where, partner)
     if len(records) != 1:
         raise BenchError(f"{where}: {len(records)} step lines, expected 1")
     if abs(records[0][0] * 1e15 / charge_fc - 1) > 1e-4:
         raise BenchError(f"{where}: strike of {records[0][0] * 1e15:.6g} fC, expected {charge_fc:.6g} fC")
-    return flipped(records[0], state, vdd, where)
+    return flipped(records[0], state, vdd, where, partner)
 
 
-def read_bisection(log, state, vdd, bracket_fc=BRACKET_FC, steps=BISECTION_STEPS, where="bisection"):
-    """Rebuilds the bisection from its step lines. Returns (critical charge, last held charge) in fC."""
-    records = step_records(log, where)
+def rebuild(records, decide, bracket_fc, steps, where, words):
+    """Follows a bisection from its records, whose first item is the charge, and returns the least charge
+    that decide takes and the greatest that it refuses, in fC. words name a taken and a refused step."""
+    yes, no = words
     if len(records) < 2:
         raise BenchError(f"{where}: {len(records)} step lines, the bracket ends are missing")
-
     low, high = (charge * 1e-15 for charge in bracket_fc)
     for record, end in zip(records[:2], (low, high)):
         if abs(record[0] / end - 1) > 1e-4:
             raise BenchError(f"{where}: bracket end {record[0] * 1e15:.4g} fC, expected {end * 1e15:.4g} fC")
-    ends = flipped(records[0], state, vdd, where), flipped(records[1], state, vdd, where)
+    ends = decide(records[0]), decide(records[1])
     if ends != (False, True):
-        words = {(True, True): "both ends flip", (False, False): "both ends hold", (True, False): "the ends flip the wrong way"}
-        raise BenchError(f"{where}: the bracket {bracket_fc[0]:g} fC to {bracket_fc[1]:g} fC does not bracket, {words[ends]}")
+        text = {(True, True): f"both ends {yes}", (False, False): f"both ends {no}",
+                (True, False): f"the ends {yes} the wrong way"}
+        raise BenchError(f"{where}: the bracket {bracket_fc[0]:g} fC to {bracket_fc[1]:g} fC does not bracket, {text[ends]}")
     if len(records) != 2 + steps:
         raise BenchError(f"{where}: {len(records) - 2} bisection steps, expected {steps}")
     for record in records[2:]:
         middle = (low + high) / 2
         if abs(record[0] / middle - 1) > 1e-4:
             raise BenchError(f"{where}: step at {record[0] * 1e15:.6g} fC, expected {middle * 1e15:.6g} fC")
-        if flipped(record, state, vdd, where):
+        if decide(record):
             high = record[0]
         else:
             low = record[0]
     return high * 1e15, low * 1e15
+
+
+def read_bisection(log, state, vdd, bracket_fc=BRACKET_FC, steps=BISECTION_STEPS, where="bisection", partner=False):
+    """Rebuilds the bisection from its step lines. Returns (critical charge, last held charge) in fC."""
+    records = step_records(log, where, partner)
+    return rebuild(records, lambda record: flipped(record, state, vdd, where, partner), bracket_fc, steps, where,
+                   ("flip", "hold"))
+
+
+def read_opening(log, threshold, bracket_fc=BRACKET_FC, steps=BISECTION_STEPS, where="opening"):
+    """Rebuilds the bisection of the lumped node from its opening lines. Returns (least charge whose drop
+    reaches threshold, greatest charge short of it) in fC."""
+    records = []
+    for line in re.findall(r"^opening .*$", log, re.M):
+        match = re.fullmatch(r"opening qinj = (\S+) drop = (\S*)", line.strip())
+        if not match:
+            raise BenchError(f"{where}: garbled line '{line.strip()}'")
+        records.append(tuple(number(text, f"{where}: '{line.strip()}'") for text in match.groups()))
+    return rebuild(records, lambda record: record[1] >= threshold, bracket_fc, steps, where, ("open", "stay shut"))
 
 
 def least(results):

@@ -1,23 +1,30 @@
 zarth_rdff_1 retention through a collapsed VVDD behind zarth_hdrsw_x4, saved 0 and 1, with and without RESTORE
 
 * one gated domain: header, discharge device on while SLEEP is high, flip-flop
+* D reaches the flip-flop through a buffer on VVDD, so that it falls with the rail in sleep; a D held at the
+* supply from outside the domain would forward-bias the drain of T1's PMOS into the collapsed core well
 .subckt retention_domain d clk save restore sleep q vvdd tvdd
 xhdr sleep tvdd vvdd 0 zarth_hdrsw_x4
 xdis vvdd sleep 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
-xdut d clk save restore q tvdd 0 vvdd 0 zarth_rdff_1
+xbn1 dn d 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
+xbp1 dn d vvdd vvdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+xbn2 dg dn 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
+xbp2 dg dn vvdd vvdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+xdut dg clk save restore q tvdd 0 vvdd 0 zarth_rdff_1
 .ends retention_domain
 
 vtvdd tvdd 0 {vdd}
 vwoken woken 0 {0.95*vdd}
 
 * controls in ns: CLK high at 2, 12 and 10032, SAVE at 6 and 17, SLEEP from 22 to 10022, RESTORE at 10037
+* SAVE and RESTORE are 1 ns wide at half swing, above the least widths that pulse_rdff_1 finds at ss
 vclk clk 0 pwl(0 0 2n 0 2.05n {vdd} 4n {vdd} 4.05n 0 12n 0 12.05n {vdd} 14n {vdd} 14.05n 0
 + 10032n 0 10032.05n {vdd} 10034n {vdd} 10034.05n 0)
-vsave save 0 pwl(0 0 6n 0 6.05n {vdd} 8n {vdd} 8.05n 0 17n 0 17.05n {vdd} 19n {vdd} 19.05n 0)
+vsave save 0 pwl(0 0 6n 0 6.05n {vdd} 7n {vdd} 7.05n 0 17n 0 17.05n {vdd} 18n {vdd} 18.05n 0)
 vsleep sleep 0 pwl(0 0 22n 0 22.05n {vdd} 10022n {vdd} 10022.05n 0)
-vrestore restore 0 pwl(0 0 10037n 0 10037.05n {vdd} 10039n {vdd} 10039.05n 0)
+vrestore restore 0 pwl(0 0 10037n 0 10037.05n {vdd} 10038n {vdd} 10038.05n 0)
 
-* D at the opposite value except from 10 ns to 16 ns, where it carries the value to save
+* D at the opposite value except from 10 ns to 16 ns, where it carries the value to save, before the buffer
 vd0 d0 0 pwl(0 {vdd} 10n {vdd} 10.05n 0 16n 0 16.05n {vdd})
 vd1 d1 0 pwl(0 0 10n 0 10.05n {vdd} 16n {vdd} 16.05n 0)
 

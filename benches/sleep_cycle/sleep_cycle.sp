@@ -1,12 +1,13 @@
 sleep cycle of four zarth_rdff_1 behind one zarth_hdrsw_x4: energy, sleep current, awake leakage and break-even time
 
-* four flip-flops on one gated rail, holding 0, 1, 0 and 1
-.subckt sleep_domain clk save restore sleep vvdd tvdd high
+* four flip-flops on one gated rail, holding 0, 1, 0 and 1; a D of 1 is tied to the gated rail, so that it
+* falls with VVDD in sleep and does not forward-bias T1's PMOS into the collapsed core well
+.subckt sleep_domain clk save restore sleep vvdd tvdd
 xhdr sleep tvdd vvdd 0 zarth_hdrsw_x4
 xff0 0 clk save restore q0 tvdd 0 vvdd 0 zarth_rdff_1
-xff1 high clk save restore q1 tvdd 0 vvdd 0 zarth_rdff_1
+xff1 vvdd clk save restore q1 tvdd 0 vvdd 0 zarth_rdff_1
 xff2 0 clk save restore q2 tvdd 0 vvdd 0 zarth_rdff_1
-xff3 high clk save restore q3 tvdd 0 vvdd 0 zarth_rdff_1
+xff3 vvdd clk save restore q3 tvdd 0 vvdd 0 zarth_rdff_1
 .ends sleep_domain
 
 * cycle: load at 2 ns, SAVE at 10 ns, SLEEP from 15 ns to 1015 ns, RESTORE at 1025 ns
@@ -17,7 +18,7 @@ vclk clk 0 pwl(0 0 2n 0 2.05n {vdd} 4n {vdd} 4.05n 0)
 vsave save 0 pwl(0 0 10n 0 10.05n {vdd} 12n {vdd} 12.05n 0)
 vsleep sleep 0 pwl(0 0 15n 0 15.05n {vdd} 1015n {vdd} 1015.05n 0)
 vrestore restore 0 pwl(0 0 1025n 0 1025.05n {vdd} 1027n {vdd} 1027.05n 0)
-xcycle clk save restore sleep vvdd tvdd high sleep_domain
+xcycle clk save restore sleep vvdd tvdd sleep_domain
 
 * the discharge device has a gate source of its own, so that its drive is not counted
 vdischarge discharge 0 pwl(0 0 15n 0 15.05n {vdd} 1015n {vdd} 1015.05n 0)
@@ -26,22 +27,24 @@ xdis vvdd discharge 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 * long sleep without the discharge device, and awake with the clock stopped, each at its operating point
 vtvdd_asleep tvdd_asleep 0 {vdd}
 vtvdd_awake tvdd_awake 0 {vdd}
-xasleep 0 0 0 high vvdd_asleep tvdd_asleep high sleep_domain
-xawake 0 0 0 0 vvdd_awake tvdd_awake high sleep_domain
+xasleep 0 0 0 high vvdd_asleep tvdd_asleep sleep_domain
+xawake 0 0 0 0 vvdd_awake tvdd_awake sleep_domain
 
+* the states are held by .ic while the operating point is found and then released; at tt the solver falls
+* back to gmin stepping on the floating VVDD of the asleep domain, and that drops a .nodeset
 * the balloons of the cycle hold 1, 1, 0 and 0 before SAVE, so that SAVE writes one bit each way
-.nodeset v(xcycle.xff0.bl)={vdd} v(xcycle.xff0.blb)=0 v(xcycle.xff1.bl)={vdd} v(xcycle.xff1.blb)=0
-.nodeset v(xcycle.xff2.bl)=0 v(xcycle.xff2.blb)={vdd} v(xcycle.xff3.bl)=0 v(xcycle.xff3.blb)={vdd}
+.ic v(xcycle.xff0.bl)={vdd} v(xcycle.xff0.blb)=0 v(xcycle.xff1.bl)={vdd} v(xcycle.xff1.blb)=0
+.ic v(xcycle.xff2.bl)=0 v(xcycle.xff2.blb)={vdd} v(xcycle.xff3.bl)=0 v(xcycle.xff3.blb)={vdd}
 
 * the asleep and awake domains hold the data of the cycle
-.nodeset v(xasleep.xff0.bl)=0 v(xasleep.xff0.blb)={vdd} v(xasleep.xff1.bl)={vdd} v(xasleep.xff1.blb)=0
-.nodeset v(xasleep.xff2.bl)=0 v(xasleep.xff2.blb)={vdd} v(xasleep.xff3.bl)={vdd} v(xasleep.xff3.blb)=0
-.nodeset v(xawake.xff0.bl)=0 v(xawake.xff0.blb)={vdd} v(xawake.xff1.bl)={vdd} v(xawake.xff1.blb)=0
-.nodeset v(xawake.xff2.bl)=0 v(xawake.xff2.blb)={vdd} v(xawake.xff3.bl)={vdd} v(xawake.xff3.blb)=0
-.nodeset v(xawake.xff0.a)=0 v(xawake.xff0.r)=0 v(xawake.xff0.x)={vdd} v(xawake.xff0.b)={vdd}
-.nodeset v(xawake.xff1.a)={vdd} v(xawake.xff1.r)={vdd} v(xawake.xff1.x)=0 v(xawake.xff1.b)=0
-.nodeset v(xawake.xff2.a)=0 v(xawake.xff2.r)=0 v(xawake.xff2.x)={vdd} v(xawake.xff2.b)={vdd}
-.nodeset v(xawake.xff3.a)={vdd} v(xawake.xff3.r)={vdd} v(xawake.xff3.x)=0 v(xawake.xff3.b)=0
+.ic v(xasleep.xff0.bl)=0 v(xasleep.xff0.blb)={vdd} v(xasleep.xff1.bl)={vdd} v(xasleep.xff1.blb)=0
+.ic v(xasleep.xff2.bl)=0 v(xasleep.xff2.blb)={vdd} v(xasleep.xff3.bl)={vdd} v(xasleep.xff3.blb)=0
+.ic v(xawake.xff0.bl)=0 v(xawake.xff0.blb)={vdd} v(xawake.xff1.bl)={vdd} v(xawake.xff1.blb)=0
+.ic v(xawake.xff2.bl)=0 v(xawake.xff2.blb)={vdd} v(xawake.xff3.bl)={vdd} v(xawake.xff3.blb)=0
+.ic v(xawake.xff0.a)=0 v(xawake.xff0.r)=0 v(xawake.xff0.x)={vdd} v(xawake.xff0.b)={vdd}
+.ic v(xawake.xff1.a)={vdd} v(xawake.xff1.r)={vdd} v(xawake.xff1.x)=0 v(xawake.xff1.b)=0
+.ic v(xawake.xff2.a)=0 v(xawake.xff2.r)=0 v(xawake.xff2.x)={vdd} v(xawake.xff2.b)={vdd}
+.ic v(xawake.xff3.a)={vdd} v(xawake.xff3.r)={vdd} v(xawake.xff3.x)=0 v(xawake.xff3.b)=0
 
 .option method=gear
 

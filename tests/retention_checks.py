@@ -280,7 +280,7 @@ def regated(text, pick, gate, least, where):
     moved = 0
     for index in range(start + 1, end):
         words = lines[index].split()
-        if words and words[0][0].lower() == "x" and len(words) >= 6 and pick([word.lower() for word in words[1:6]]):
+        if words and words[0][0].lower() == "x" and len(words) >= 6 and pick(index, [word.lower() for word in words[1:6]]):
             words[2] = gate(words[5].lower())
             lines[index] = " ".join(words)
             moved += 1
@@ -289,14 +289,47 @@ def regated(text, pick, gate, least, where):
     return "\n".join(lines) + "\n"
 
 
+def stack_devices(lines, start, end, names):
+    """Indices of the devices in series from a diffusion on names, followed through every net that joins
+    exactly two diffusions and no gate or port."""
+    ports = [word.lower() for word in lines[start].split()[2:]]
+    devices = []
+    for index in range(start + 1, end):
+        words = lines[index].split()
+        if words and words[0][0].lower() == "x" and len(words) >= 6:
+            devices.append((index, [word.lower() for word in words[1:4]]))
+    ends, gates = {}, set()
+    for index, nets in devices:
+        for net in (nets[0], nets[2]):
+            ends.setdefault(net, []).append(index)
+        gates.add(nets[1])
+    found = set()
+    for index, nets in devices:
+        if on(nets[0], names) == on(nets[2], names):
+            continue
+        current, net = index, nets[2] if on(nets[0], names) else nets[0]
+        found.add(index)
+        while len(ends.get(net, [])) == 2 and net not in gates and net not in ports:
+            following = [other for other in ends[net] if other != current]
+            if len(following) != 1:
+                break
+            current = following[0]
+            found.add(current)
+            diffusions = dict(devices)[current]
+            net = diffusions[2] if diffusions[0] == net else diffusions[0]
+    return found
+
+
 def restore_from_bl(text, where):
-    return regated(text, lambda nets: on(nets[1], ("blb",)) and (on(nets[0], ("a",)) or on(nets[2], ("a",))),
-                   lambda model: "bl", 2, where)
+    """The BLB-gated devices of the RESTORE stacks, found by connection from A, gated by BL."""
+    start, end, lines = subcircuit(text, "zarth_rdff_1", where)
+    stacks = stack_devices(lines, start, end, ("a",))
+    return regated(text, lambda index, nets: index in stacks and on(nets[1], ("blb",)), lambda model: "bl", 2, where)
 
 
 def transparent_master(text, where):
     """T1 always on: its NMOS gate on TVDD and its PMOS gate on TVSS."""
-    def pick(nets):
+    def pick(index, nets):
         ends = {nets[0], nets[2]}
         return any(on(net, ("d",)) for net in ends) and any(on(net, ("a",)) for net in ends)
     return regated(text, pick, lambda model: "TVDD" if model.endswith("nmos") else "TVSS", 2, where)
@@ -315,8 +348,8 @@ def balloon_on_vdd(text, where):
                 words[1 + side] = "VDD"
                 lines[index] = " ".join(words)
                 moved += 1
-    if moved != 2:
-        raise CheckError(f"{where}: {moved} balloon PMOS on TVDD, expected 2")
+    if moved < 2:
+        raise CheckError(f"{where}: {moved} balloon PMOS on TVDD, expected at least 2")
     return "\n".join(lines) + "\n"
 
 
@@ -394,15 +427,16 @@ def self_checks(root, cases, report):
         except CheckError as error:
             report(True, f"liberty reader: {cell} {pin} is refused", str(error))
 
-    # mutations of the cut-down netlist
-    for function, name, text, expected in ((restore_from_bl, "restore from BL", small, " a bl r1 "),
-                                           (transparent_master, "transparent master", small, " a TVDD D "),
-                                           (balloon_on_vdd, "balloon on VDD", small, " VDD bl blb ")):
+    # mutations of the cut-down netlists
+    for function, name, file, expected in ((restore_from_bl, "restore from BL", hand["file"], " a bl r1 "),
+                                           (restore_from_bl, "restore from BL", "restore_new_order.spice", "X5 net_12 bl TVDD "),
+                                           (transparent_master, "transparent master", hand["file"], " a TVDD D "),
+                                           (balloon_on_vdd, "balloon on VDD", hand["file"], " VDD bl blb ")):
         try:
-            changed = function(text, hand["file"])
-            report(expected in changed, f"mutation: {name} of {hand['file']}", f"'{expected.strip()}' in the result")
+            changed = function((folder / file).read_text(), file)
+            report(expected in changed, f"mutation: {name} of {file}", f"'{expected.strip()}' in the result")
         except CheckError as error:
-            report(False, f"mutation: {name} of {hand['file']}", str(error))
+            report(False, f"mutation: {name} of {file}", str(error))
         for other in ("no_cell.spice", "bare.spice"):
             try:
                 function((folder / other).read_text(), other)

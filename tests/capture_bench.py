@@ -81,22 +81,23 @@ def with_resistor(deck, case, to, ohms):
 
 
 def widened(netlist_path, width_um):
-    """The netlist with the feedback PMOS (gate CLK, between A and R) at another width."""
+    """The netlist with the PMOS half of the feedback switch (the stack from A to R with a device gated by
+    CLK) at another width."""
     netlist = rdff.Netlist(netlist_path)
-    clk, ends = netlist.pieces("clk"), (netlist.pieces("a"), netlist.pieces("r"))
+    clk, r_nodes = netlist.pieces("clk"), netlist.pieces("r")
     lines = list(netlist.lines)
-    changed = 0
-    for index in range(netlist.start + 1, netlist.end):
-        words = lines[index].split()
-        if len(words) < 6 or words[0][0].lower() not in "xm" or words[5].lower() != "sg13_lv_pmos":
-            continue
-        drain, gate, source = (word.lower() for word in words[1:4])
-        joins = (drain in ends[0] and source in ends[1]) or (drain in ends[1] and source in ends[0])
-        if gate in clk and joins:
-            lines[index], found = re.subn(r"\bw=[0-9.]+u\b", f"w={width_um}u", lines[index])
-            changed += found
-    if changed != 1:
-        raise BenchError(f"{netlist_path}: {changed} feedback PMOS widths changed, expected 1")
+    stacks = []
+    for indices, far in rdff.stacks_from(netlist, netlist.pieces("a")):
+        words = [lines[index].split() for index in indices]
+        if (far in r_nodes and all(item[5].lower() == "sg13_lv_pmos" for item in words)
+                and any(item[2].lower() in clk for item in words)):
+            stacks.append(indices)
+    if len(stacks) != 1:
+        raise BenchError(f"{netlist_path}: {len(stacks)} PMOS feedback stacks from A to R, expected 1")
+    for index in stacks[0]:
+        lines[index], found = re.subn(r"\bw=[0-9.]+u\b", f"w={width_um}u", lines[index])
+        if found != 1:
+            raise BenchError(f"{netlist_path}: no width on '{lines[index]}'")
     return "\n".join(lines) + "\n"
 
 

@@ -15,6 +15,9 @@ ENDS_ONLY = "    foreach step 0 1\n"
 PLANT_STEPS = "    foreach step 0 1 2 3 4 5 6 7\n"
 PARAMETERS = ".param first=0 saving=1 width_ns=4.06\n"
 SET_UP_SAVE = "2n 0 2.05n {vdd} 5n {vdd} 5.05n 0 "
+CELL_LINE = "xdut d clk save restore q tvdd 0 vdd 0 zarth_rdff_1\n"
+# the balloon at the other bit from the first one, held while the operating point is found
+WRONG_BALLOON = ".ic v(xdut.bl)={(1-first)*vdd} v(xdut.blb)={first*vdd}\n"
 
 # the deck's bracket and timing, in ns
 BRACKET = (0.06, 4.06)
@@ -250,8 +253,9 @@ def main():
                                                says, taken), taken)
                             for index, (name, bracket, says, taken) in enumerate(brackets)]
 
-            # without the first SAVE the balloon keeps what the operating point gave it
-            no_set_up = replaced(ends_only, SET_UP_SAVE, "")
+            # without the first SAVE the balloon keeps what the operating point gave it, and the operating point
+            # of the mixed cell leaves it at the first bit, so the balloon is started at the other bit
+            no_set_up = replaced(replaced(ends_only, SET_UP_SAVE, ""), CELL_LINE, CELL_LINE + WRONG_BALLOON)
             set_up_run = pool.submit(refused, "no_set_up_save", compose(no_set_up, corner, netlist),
                                      ("the set-up did not leave",))
 

@@ -22,9 +22,10 @@ INVERTER = "cells/zarth_inv_1.spice"
 
 # the window is narrower than a factor of 2, so any ratio that it takes moves out when doubled or halved
 ENERGY_WINDOW = (0.8, 1.4)
-# values held by the four flip-flops of the sleep cycle, and the nets that a wake charges for each
+# values held by the four flip-flops of the sleep cycle, and the nets that a wake charges for each; CLKB is
+# on the gated rails, and the deck ties D of a flip-flop holding 1 to VVDD
 PATTERN = (0, 1, 0, 1)
-HIGH_NODES = {0: ("x", "b"), 1: ("a", "r", "q")}
+HIGH_NODES = {0: ("x", "b", "clkb"), 1: ("a", "r", "q", "f1", "f2", "clkb", "d")}
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured|measured)( on the schematic)?: (.*)$")
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|failed!|Timestep too small|simulation\(s\) aborted|"
                         r"Warning from checkvalid|no such vector", re.M)
@@ -571,8 +572,9 @@ def main():
                                      ("balloon_droop_v",), 0.5 * CORNERS[TYPICAL], "balloon on VDD",
                                      name="sense retention_rdff_1 balloon on VDD"))
         if "hold_rdff_1" in runs:
+            # the loop of the mixed cell holds a 0 against an always-on T1 with D at 1, so the rows are judged
             later.append(pool.submit(guarded, sense, root, work, runs["hold_rdff_1"], "hold_rdff_1", transparent_master,
-                                     ("q_error_0_v", "q_error_1_v", "toggle_error_0_v", "toggle_error_1_v"),
+                                     ("q_error_v", "toggle_error_v"),
                                      0.9 * CORNERS[TYPICAL], "transparent master", name="sense hold_rdff_1 transparent master"))
         if "sleep_cycle" in runs:
             later.append(pool.submit(guarded, energy_check, root, runs["sleep_cycle"], name="energy check"))

@@ -97,8 +97,9 @@ def kit_devices(netlist):
 
 def levels(devices, bit):
     """logic level of each net in sleep; nets that only an off device reaches stay None"""
+    # the clock inverter is on the gated rails, so CLKB falls with VDD
     known = {"tvdd": 1, "tvss": 0, "vss": 0, "vdd": 0, "d": 0, "clk": 0, "save": 0, "restore": 0,
-             "a": 0, "x": 0, "b": 0, "r": 0, "q": 0, "clkb": 1, "saveb": 1, "restoreb": 1, "bl": bit, "blb": 1 - bit}
+             "a": 0, "x": 0, "b": 0, "r": 0, "q": 0, "clkb": 0, "saveb": 1, "restoreb": 1, "bl": bit, "blb": 1 - bit}
     level = {net: known.get(re.sub(r"__\d+$", "", net)) for _, nets, _ in devices for net in nets}
     changed = True
     while changed:

@@ -108,8 +108,8 @@ def transistors(netlist):
 
 
 def stacks_from(netlist, nodes):
-    """Line indices of the devices in series from a diffusion on nodes, followed through every net that
-    joins exactly two diffusions and no gate or port."""
+    """(line indices, far net) of each run of devices in series from a diffusion on nodes, followed through
+    every net that joins exactly two diffusions and no gate or port"""
     devices = transistors(netlist)
     ends, gates = {}, set()
     for _, words in devices:
@@ -121,20 +121,21 @@ def stacks_from(netlist, nodes):
         return len(ends.get(net, [])) == 2 and net not in gates and net not in PORTS
 
     line_of = {id(words): index for index, words in devices}
-    found = set()
+    stacks = []
     for index, words in devices:
         diffusions = [words[1].lower(), words[3].lower()]
         if sum(net in nodes for net in diffusions) != 1:
             continue
         current, net = words, diffusions[1] if diffusions[0] in nodes else diffusions[0]
-        found.add(index)
+        lines = [index]
         while inner(net):
             current = next((other for other in ends[net] if other is not current), None)
             if current is None:
                 break
-            found.add(line_of[id(current)])
+            lines.append(line_of[id(current)])
             net = current[3].lower() if current[1].lower() == net else current[1].lower()
-    return found
+        stacks.append((lines, net))
+    return stacks
 
 
 def restore_from_bl(netlist):
@@ -143,7 +144,7 @@ def restore_from_bl(netlist):
     blb_nodes, bl = netlist.pieces("blb"), netlist.node("bl")
     lines = list(netlist.lines)
     moved = 0
-    for index in sorted(stacks_from(netlist, netlist.pieces("a"))):
+    for index in sorted({index for lines, _ in stacks_from(netlist, netlist.pieces("a")) for index in lines}):
         words = lines[index].split()
         if words[2].lower() in blb_nodes:
             words[2] = bl

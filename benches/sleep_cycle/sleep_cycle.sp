@@ -49,7 +49,8 @@ xawake 0 0 0 0 vvdd_awake tvdd_awake sleep_domain
 .option method=gear
 
 .control
-tran 10p 1045n 0 20n
+* a longer step than 1 ns leaves the charge integrals below off by tens of percent
+tran 10p 1045n 0 1n
 
 meas tran supply find v(tvdd) at=1n
 

@@ -28,7 +28,7 @@ The figures on this page were printed by
 Retention
 ---------
 
-Each domain of the retention deck is one zarth_rdff_1 whose VDD pin is the gated rail VVDD of its own zarth_hdrsw_x4. A discharge device, an sg13_lv_nmos of 1.0 um by 0.13 um from VVDD to ground with its gate on SLEEP, pulls the rail down while SLEEP is high, so that VVDD collapses within a nanosecond and not by leakage alone. TVDD comes from an ideal source at the supply, and TVSS and VSS are ground. Four domains run in one transient: a saved 0 and a saved 1, each once with RESTORE and once without it (the control runs). All edges take 50 ps.
+Each domain of the retention deck is one zarth_rdff_1 whose VDD pin is the gated rail VVDD of its own zarth_hdrsw_x4. A discharge device, an sg13_lv_nmos of 1.0 um by 0.13 um from VVDD to ground with its gate on SLEEP, pulls the rail down while SLEEP is high, so that VVDD collapses within a nanosecond and not by leakage alone. TVDD comes from an ideal source at the supply, and TVSS and VSS are ground. D reaches the flip-flop through a buffer of two inverters on VVDD (sg13_lv_nmos of 0.74 um and sg13_lv_pmos of 1.12 um), so that it falls with the rail in sleep, as a D driven from the gated domain does. A D held at the supply from outside the domain would forward-bias the drain of T1's PMOS into the collapsed core well and hold VVDD up. Four domains run in one transient: a saved 0 and a saved 1, each once with RESTORE and once without it (the control runs). All edges take 50 ps.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,7 @@ Each domain of the retention deck is one zarth_rdff_1 whose VDD pin is the gated
    * - 2 to 4
      - CLK pulse, D at the opposite value
      -
-   * - 6 to 8
+   * - 6 to 7
      - SAVE
      - BL and BLB hold the opposite value at 9.5 ns
    * - 10
@@ -51,7 +51,7 @@ Each domain of the retention deck is one zarth_rdff_1 whose VDD pin is the gated
    * - 16
      - D returns to the opposite value and holds it to the end
      -
-   * - 17 to 19
+   * - 17 to 18
      - SAVE
      - BL and BLB hold the value from 20.5 ns
    * - 22
@@ -66,7 +66,7 @@ Each domain of the retention deck is one zarth_rdff_1 whose VDD pin is the gated
    * - 10032 to 10034
      - CLK pulse, the core takes the opposite value
      - Q holds the opposite value at 10036 ns
-   * - 10037 to 10039
+   * - 10037 to 10038
      - RESTORE, in the control runs none
      -
    * - 10045
@@ -75,7 +75,7 @@ Each domain of the retention deck is one zarth_rdff_1 whose VDD pin is the gated
 
 Because the first SAVE writes the opposite value, the second SAVE overwrites the balloon from 1 to 0 in one domain and from 0 to 1 in the other. The wake clock writes the opposite value into the core, so RESTORE must flip the loop back, and without RESTORE Q must stay at the opposite value.
 
-SAVE and RESTORE are 2 ns pulses with CLK held low. SAVE ends 3 ns before SLEEP rises. RESTORE starts 15 ns after SLEEP falls and 3 ns after the wake clock, when VVDD has been above 95% of the supply for about 15 ns (it crossed at 10022.12 ns at tt and 10022.16 ns at ss). Shorter pulses and closer spacing were not simulated.
+SAVE and RESTORE are 1 ns pulses at half swing with CLK held low, above the least widths that ``pulse_rdff_1`` finds at ss (0.68 ns for SAVE and 0.59 ns for RESTORE). SAVE ends 4 ns before SLEEP rises. RESTORE starts 15 ns after SLEEP falls and 3 ns after the wake clock. Closer spacing was not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -104,22 +104,22 @@ The deck integrates with the gear method. With the trapezoidal method the discha
      - ss_1p08V_125C
    * - q_error_v
      - 0.1 V
-     - 5 uV
-     - 26 uV
+     - 1 uV
+     - 2 uV
    * - control_error_v
      - 0.1 V
-     - 3 uV
-     - 6 uV
+     - 2 uV
+     - 5 uV
    * - balloon_droop_v
      - 0.1 V
-     - 52.9 mV
-     - 42.7 mV
+     - 8.8 mV
+     - 7.8 mV
    * - rail_residual_v
      - 0.1 V
-     - 6.2 uV
-     - 16.3 uV
+     - 2.5 uV
+     - 7.5 uV
 
-The balloon figure at both corners is BLB of the saved-0 domain, which the edge of the wake clock lifts above TVDD (by 52.9 mV at tt). No balloon node loses its bit.
+The balloon figure at both corners is BLB of the saved-0 domain, which the edge of the wake clock lifts above TVDD. No balloon node loses its bit.
 
 Hold
 ----
@@ -147,21 +147,21 @@ A run prints no figure when the balloon does not hold the opposite value or Q th
      - ss_1p08V_125C
    * - q_error_v
      - 0.1 V
-     - 23.9 mV
-     - 30.6 mV
+     - 0.61 mV
+     - 0.79 mV
    * - toggle_error_v
      - 0.1 V
-     - 23.9 mV
-     - 30.6 mV
+     - 0.61 mV
+     - 0.79 mV
 
-Both figures are the glitch that the edge of D at 16 ns couples onto the unloaded Q of the held 1. The toggle edges give 13.8 mV at tt and 18.8 mV at ss on the held 0.
+Both figures are those of the held 1. The held 0 gives 0.34 mV at tt and 0.52 mV at ss with D held, and 0.35 mV and 0.53 mV with D toggling.
 
 Sleep cycle
 -----------
 
-Four zarth_rdff_1 holding 0, 1, 0 and 1 share one zarth_hdrsw_x4 and its VVDD, with a discharge device as in the retention deck. Their CLK is pulsed once at 2 ns and stays low. Before SAVE the balloons hold 1, 1, 0 and 0 (set by ``.nodeset``), so that SAVE writes one bit each way. SAVE is pulsed from 10 ns to 12 ns, SLEEP is high from 15 ns to 1015 ns and RESTORE is pulsed from 1025 ns to 1027 ns. The deck checks that the balloons hold the data at 14 ns, that VVDD falls below 0.1 V and rises above 95% of the supply before RESTORE, and that every Q holds its value at 1040 ns, and prints no figure otherwise.
+Four zarth_rdff_1 holding 0, 1, 0 and 1 share one zarth_hdrsw_x4 and its VVDD, with a discharge device as in the retention deck. D of a flip-flop holding 1 is tied to VVDD, so that it falls with the rail in sleep. Their CLK is pulsed once at 2 ns and stays low. Before SAVE the balloons hold 1, 1, 0 and 0, so that SAVE writes one bit each way. SAVE is pulsed from 10 ns to 12 ns, SLEEP is high from 15 ns to 1015 ns and RESTORE is pulsed from 1025 ns to 1027 ns. The deck checks that the balloons hold the data at 14 ns, that VVDD falls below 0.1 V and rises above 95% of the supply before RESTORE, and that every Q holds its value at 1040 ns, and prints no figure otherwise.
 
-Two more domains of four flip-flops run beside it at their operating points, one asleep with SLEEP high and no discharge device, and one awake with SLEEP low. Their states are set by ``.nodeset`` and checked at 1040 ns.
+Two more domains of four flip-flops run beside it at their operating points, one asleep with SLEEP high and no discharge device, and one awake with SLEEP low. Their states are checked at 1040 ns. The states of all three domains are held by ``.ic`` while the operating point is found and released for the transient. A ``.nodeset`` does not serve, because at tt the solver falls back to gmin stepping on the floating VVDD of the asleep domain and drops it. The transient takes steps of at most 1 ns. With 20 ns steps the charge integrals were up to tens of percent off, and the charge from TVDD during the save phase even changed sign.
 
 .. list-table::
    :header-rows: 1
@@ -190,35 +190,35 @@ The current that the always-on D sources drive into the flip-flops is not counte
      - tt_1p20V_25C
      - ss_1p08V_125C
    * - e_tvdd_fj
-     - 257.6
-     - 382.1
+     - 329.0
+     - 267.5
    * - e_save_fj
-     - 60.6
-     - 48.3
+     - 23.3
+     - 18.6
    * - e_restore_fj
-     - 73.8
-     - 58.9
+     - 33.5
+     - 26.6
    * - e_sleep_fj
-     - 30.5
-     - 23.5
+     - 30.0
+     - 22.9
    * - cycle_energy_fj
-     - 422.5
-     - 512.8
+     - 415.7
+     - 335.6
    * - sleep_current_na
-     - 1.180
-     - 13.19
+     - 0.353
+     - 3.195
    * - awake_leakage_na
-     - 1.790
-     - 8.786
+     - 1.129
+     - 5.129
    * - breakeven_us
-     - 577
-     - none
+     - 446
+     - 161
 
-The stretch row sleep_cycle_breakeven (at most 5 us) is missed at tt and has no value at ss. At ss the asleep domain (its VVDD settles at 0.29 V) draws more from TVDD than the awake one, so no sleep saves energy there. How that current divides between the header and the flip-flops was not measured.
+The sleep current is below the awake leakage at both corners, so the break-even has a value at both. The stretch row sleep_cycle_breakeven (at most 5 us) is missed at both. How the sleep current divides between the header and the flip-flops was not measured.
 
 The bench of the plan also passes one Q through an isolation cell into an always-on zarth_inv_1 and reports their largest supply current while Q decays. zarth_isolo_1 is not drawn yet, so that part is not in the deck.
 
-The energies at tt were compared with a hand calculation from the netlists that the sign-off simulated. The VVDD capacitance is the wiring capacitance of VDD and of the nets that the wake charges (X and B of a flip-flop holding 0, A, R and Q of one holding 1) to every other net, plus the gates on those nets at 1.812 fF/um, the A pin capacitance of zarth_inv_1 in ``lib/zarth_tt_1p20V_25C.lib`` over its gate width. SAVE and RESTORE are counted the same way, and SLEEP takes the 18.56 fF of the Liberty. Diffusions, short-circuit current and the work of SAVE and RESTORE inside the cell are left out. Each energy is the capacitance times the supply squared, and each measured energy must lie within 0.8 to 1.4 times its hand value, a window that no ratio it accepts can stay inside when doubled or halved.
+The energies at tt were compared with a hand calculation from the netlists that the sign-off simulated. The VVDD capacitance is the wiring capacitance of VDD and of the nets that the wake charges (X, B and CLKB of a flip-flop holding 0, and A, R, Q, CLKB, the two middle nets of the feedback switch and D, which the deck ties to VVDD, of one holding 1) to every other net, plus the gates on those nets at 1.812 fF/um, the A pin capacitance of zarth_inv_1 in ``lib/zarth_tt_1p20V_25C.lib`` over its gate width. SAVE and RESTORE are counted the same way, and SLEEP takes the 18.56 fF of the Liberty. Diffusions, short-circuit current and the work of SAVE and RESTORE inside the cell are left out. Each energy is the capacitance times the supply squared, and each measured energy must lie within 0.8 to 1.4 times its hand value, a window that no ratio it accepts can stay inside when doubled or halved.
 
 .. list-table::
    :header-rows: 1
@@ -228,30 +228,32 @@ The energies at tt were compared with a hand calculation from the netlists that 
      - By hand (fJ)
      - Ratio
    * - e_tvdd_fj
-     - 257.6
-     - 218.8
-     - 1.177
+     - 329.0
+     - 141.3
+     - 2.328
    * - e_save_fj
-     - 60.6
-     - 62.4
-     - 0.971
+     - 23.3
+     - 24.1
+     - 0.965
    * - e_restore_fj
-     - 73.8
-     - 81.7
-     - 0.903
+     - 33.5
+     - 38.0
+     - 0.880
    * - e_sleep_fj
-     - 30.5
+     - 30.0
      - 26.7
-     - 1.141
+     - 1.122
    * - cycle_energy_fj
-     - 422.5
-     - 389.7
-     - 1.084
+     - 415.7
+     - 230.2
+     - 1.806
+
+On the mixed cell e_tvdd_fj and cycle_energy_fj lie outside the window, and the comparison fails. A rerun of the tt deck at steps of 0.5 ns, with the wake phase split at 1024 ns, gave 42.6 fC from TVDD in the save phase, 138.8 fC from 1015 ns to 1024 ns and 92.9 fC from 1024 ns to 1037 ns. The wake up to 1024 ns is 1.18 times the hand figure of VVDD. The rest falls in the save phase and around RESTORE, which the hand calculation leaves out.
 
 Faults and checks
 -----------------
 
-Two faults of ``tests/faults`` are planted by the sign-off's [[fault]] entries, in the stick file and the schematic alike, and redrawn by zarthgen with the hardening rules. Both pass LVS in the sign-off's extraction. ``signoff run signoff/zarth.toml --only faults -v`` printed the figures below.
+Two faults of ``tests/faults`` are planted by the sign-off's [[fault]] entries, in the stick file and the schematic alike, and redrawn by zarthgen with the hardening rules. Each planted cell passes DRC and LVS in ``signoff run signoff/zarth.toml --only drc,lvs`` on a copy with the patch applied and the built LEF in ``lef/``. ``signoff run signoff/zarth.toml --only faults`` printed the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -261,17 +263,15 @@ Two faults of ``tests/faults`` are planted by the sign-off's [[fault]] entries, 
      - Caught by
      - Figure
    * - balloon_on_vvdd
-     - the sources of the two balloon PMOS on the VDD rail instead of TVDD
+     - the three balloon PMOS moved from the TVDD island into the core NWell, with sources and bodies on VDD, at 0.30 um, the least width of a core row (the cell grows to 69 sites)
      - retention_rdff_1_balloon
-     - 1.01 V at tt, 0.982 V at ss
+     - 1.22 V at tt, 1.13 V at ss
    * - no_feedback_switch
-     - the feedback switch between R and A removed, both halves, with the core NMOS row split so that A and R stay 1.5 um apart
+     - the feedback path between R and A removed, both halves and all four devices
      - hold_rdff_1_q
-     - 1.2 V at tt, 1.08 V at ss
+     - 1.20 V at tt, 1.08 V at ss
 
-With the balloon on VVDD the restored Q was still right at both corners, because BL kept about 0.19 V through the 10 us sleep and steered the balloon back to its bit when VVDD returned. Only the balloon row catches that fault. Without the feedback switch a held 1 survived the 1 ms at ss, and the held 0 flipped at both corners.
-
-``tests/retention_checks.py`` runs each bench through ``signoff sim`` on a copy of ``signoff/zarth.toml`` whose deck is edited as ``tests/cases/retention/cases.json`` lists. The retention and sleep-cycle benches must report no value without the discharge device and with SLEEP low, and every bench must report no value with a measure that cannot trigger, with an undefined subcircuit and with an ngspice that exits with 1. The collapse, wake, 10% and toggle thresholds are each tried just inside and just past, each worst of 0 and 1 is tried with only one of the two wrong, and the break-even is checked with no saving and with a saving of 1%. The netlists of the clean runs at tt are then simulated again with RESTORE gated by BL (both errors must read at least 90% of the supply), with the balloon on VDD and with T1 always on, and the energies are compared with the hand calculation above. The command below took 10 min 47 s on two cores and printed 100 results, of which one was a miss (the break-even row at ss, which has no value).
+``tests/retention_checks.py`` runs each bench through ``signoff sim`` on a copy of ``signoff/zarth.toml`` whose deck is edited as ``tests/cases/retention/cases.json`` lists. The retention and sleep-cycle benches must report no value without the discharge device and with SLEEP low, and every bench must report no value with a measure that cannot trigger, with an undefined subcircuit and with an ngspice that exits with 1. The collapse, wake, 10% and toggle thresholds are each tried just inside and just past, each worst of 0 and 1 is tried with only one of the two wrong, and the break-even is checked with no saving and with a saving of 1%. The netlists of the clean runs at tt are then simulated again with RESTORE gated by BL (both errors must read at least 90% of the supply), with the balloon on VDD and with T1 always on, and the energies are compared with the hand calculation above. The RESTORE stacks are found by connection from A, so either order of a stack is planted. With T1 always on, the loop of the mixed cell holds a 0 against D at 1, so only the rows of the hold bench (q_error_v and toggle_error_v) must read at least 90% of the supply. Under ctest the command took 7 min 0 s and printed 103 results, of which two failed (the energy comparisons above) and one was a miss (the break-even row).
 
 .. code-block:: sh
 

@@ -271,7 +271,7 @@ Two faults of ``tests/faults`` are planted by the sign-off's [[fault]] entries, 
      - hold_rdff_1_q
      - 1.20 V at tt, 1.08 V at ss
 
-``tests/retention_checks.py`` runs each bench through ``signoff sim`` on a copy of ``signoff/zarth.toml`` whose deck is edited as ``tests/cases/retention/cases.json`` lists. The retention and sleep-cycle benches must report no value without the discharge device and with SLEEP low, and every bench must report no value with a measure that cannot trigger, with an undefined subcircuit and with an ngspice that exits with 1. The collapse, wake, 10% and toggle thresholds are each tried just inside and just past, each worst of 0 and 1 is tried with only one of the two wrong, and the break-even is checked with no saving and with a saving of 1%. The netlists of the clean runs at tt are then simulated again with RESTORE gated by BL (both errors must read at least 90% of the supply), with the balloon on VDD and with T1 always on, and the energies are compared with the hand calculation above. The RESTORE stacks are found by connection from A, so either order of a stack is planted. With T1 always on, the loop of the mixed cell holds a 0 against D at 1, so only the rows of the hold bench (q_error_v and toggle_error_v) must read at least 90% of the supply. Under ctest the command took 7 min 0 s and printed 103 results, of which two failed (the energy comparisons above) and one was a miss (the break-even row).
+``tests/retention_checks.py`` runs each bench through ``signoff sim`` on a copy of ``signoff/zarth.toml`` whose deck is edited as ``tests/cases/retention/cases.json`` lists. The retention and sleep-cycle benches must report no value without the discharge device and with SLEEP low, and every bench must report no value with a measure that cannot trigger, with an undefined subcircuit and with an ngspice that exits with 1. The collapse, wake, 10% and toggle thresholds are each tried just inside and just past, each worst of 0 and 1 is tried with only one of the two wrong, and the break-even is checked with no saving and with a saving of 1%. The netlists of the clean runs at tt are then simulated again with RESTORE gated by BL (both errors must read at least 90% of the supply), with the balloon on VDD and with T1 always on, and the energies are compared with the hand calculation above. The RESTORE stacks are found by connection from A, so either order of a stack is planted. With T1 always on, the loop of the mixed cell holds a 0 against D at 1, so only the rows of the hold bench (q_error_v and toggle_error_v) must read at least 90% of the supply. Under ctest, beside the other tests of the flip-flop on three cores, the command took 9 min 9 s and printed 103 results, of which two failed (the energy comparisons above) and one was a miss (the break-even row).
 
 .. code-block:: sh
 

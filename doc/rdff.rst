@@ -158,15 +158,15 @@ B is held only by its charge while CLK is high, so the high phase of the clock h
      - Storing 1
      - clk_high_max_ns
    * - tt_1p20V_25C
-     - 436 us
-     - 195 us
-     - 194673
+     - 264 us
+     - 154 us
+     - 153732
    * - ss_1p08V_125C
-     - 115 us
-     - 22.6 us
-     - 22633
+     - 73.0 us
+     - 15.9 us
+     - 15936
 
-The figures are those of ``signoff run signoff/zarth.toml`` on the extracted cell. The test ``dynamic_bench`` repeats the ss figure of each bit with a single transient whose clock never falls (within 0.1 percent), and checks that the figure is the shorter bit both as drawn, where storing 1 is shorter, and when a 1 Gohm resistor from B to ground makes storing 0 the shorter, and that an upper end just short of the longer time is refused as not bracketed. With CLK held high longer than the limit, B settles where its leakage currents balance. At tt with D high that is 0.40 V, where VDD draws 1.9 uA through the inverter on B, which the Liberty's leakage of that state does not include.
+The figures are those of ``signoff run signoff/zarth.toml`` on the extracted cell. The test ``dynamic_bench`` repeats the ss figure of each bit with a single transient whose clock never falls (within 0.1 percent), and checks that the figure is the shorter bit both as drawn, where storing 1 is shorter, and when a 1 Gohm resistor from B to ground makes storing 0 the shorter, and that an upper end just short of the longer time is refused as not bracketed. With CLK held high longer than the limit, B settles where its leakage currents balance. At tt with D high that is 0.32 V, where VDD draws 0.23 uA through the inverters on B, which the Liberty's leakage of that state does not include.
 
 Sleep current
 -------------
@@ -251,7 +251,7 @@ The critical charge, SAVE and RESTORE and the strikes on the control complements
    $PYTHON_EXE tests/rdff_checks.py --root . --netlist build/rdff_extracted/zarth_rdff_1.spice --work build/rdff_checks --jobs 3
    $PYTHON_EXE tests/rdff_checks.py --root . --netlist cells/zarth_rdff_1.spice --work build/rdff_checks_schematic --jobs 2
 
-``benches/rdff/rdff.py`` writes the decks. Each ngspice run has its own folder with the lines of ``benches/review/.spiceinit`` beside the deck, one thread, and the models from ``cornerMOSlv.lib`` at tt_1p20V_25C (mos_tt, 1.20 V, 25 C) and ss_1p08V_125C (mos_ss, 1.08 V, 125 C). The instance is ``xdut``. A net that the extraction splits into ``NAME__N`` pieces is probed on the piece with the most terminals. A bit is read as held when the node is within 10% of its rail. A design check that fails is printed as MISS with its figures and listed at the end, and the command still exits with 0. A check that cannot run fails the command: a missing or garbled netlist or log line, a non-zero exit of ngspice, a failed measure, an aborted transient or a bisection that does not bracket. The same command runs the checks of the checks (windows just past each limit, garbled and incomplete logs, a bracket that flips at both ends and one that holds at both ends, a measure past the end of a transient, an ngspice that exits with 1, a kit named nokit, and a copy of the netlist whose RESTORE is gated by BL instead of BLB, which must not pass). The figures below are those of the first two commands. On the extracted cell they gave 115 checks passed, 2 listed misses and none failed, and on the schematic 116 passed, 1 listed miss and none failed. The misses are the comparisons with the plan's schematic figures (below).
+``benches/rdff/rdff.py`` writes the decks. Each ngspice run has its own folder with the lines of ``benches/review/.spiceinit`` beside the deck, one thread, and the models from ``cornerMOSlv.lib`` at tt_1p20V_25C (mos_tt, 1.20 V, 25 C) and ss_1p08V_125C (mos_ss, 1.08 V, 125 C). The instance is ``xdut``. A net that the extraction splits into ``NAME__N`` pieces is probed on the piece with the most terminals. A bit is read as held when the node is within 10% of its rail. A design check that fails is printed as MISS with its figures and listed at the end, and the command still exits with 0. A check that cannot run fails the command: a missing or garbled netlist or log line, a non-zero exit of ngspice, a failed measure, an aborted transient or a bisection that does not bracket. The same command runs the checks of the checks (windows just past each limit, garbled and incomplete logs, a bracket that flips at both ends and one that holds at both ends, a measure past the end of a transient, an ngspice that exits with 1, a kit named nokit, and a copy of the netlist whose RESTORE is gated by BL instead of BLB, which must not pass). The figures below are those of the first command under ctest. On the extracted cell it gave 138 checks passed, 3 listed misses (the strikes on the complements at ss, below) and none failed. The schematic run was not repeated on the redrawn cell.
 
 Capture
 -------
@@ -395,7 +395,7 @@ Each run clocks the inverse of the wanted value into the core and saves it, cloc
 Critical charge
 ---------------
 
-A double-exponential current with a rise constant of 10 ps and a fall constant of 100 ps is injected at A or R towards the opposite rail, 1 ns after CLK has fallen, with CLK held low and SAVE and RESTORE low. The pulse is ngspice's ``exp`` source with both delays equal, i(t) = I0 (exp(-t/100 ps) - exp(-t/10 ps)), so its charge is I0 times 90 ps. The node and Q are read 10 ns after the pulse, so that a loop left near its balance point by a charge close to the critical one has settled. The stored value has flipped when both are within 10% of the opposite rail and has held when both are within 10% of their own rail, and anything else fails the run. The critical charge is the least charge that flips the stored value. It is found in one ngspice process by a bisection over 1 fC to 300 fC that first simulates both ends and then takes 12 steps, so the result lies within 0.073 fC of the last charge that held. The target is 10 fC at both corners. The integral of the source current for a 10 fC pulse into A was 10.0000 fC at tt on the extracted cell, against the analytic 111.11 uA times 90 ps, within the window of 2%.
+A double-exponential current with a rise constant of 10 ps and a fall constant of 100 ps is injected towards the opposite rail: at A or R 1 ns after CLK has fallen, with CLK held low and SAVE and RESTORE low, and at BL or BLB in sleep, with VDD, D, CLK, SAVE and RESTORE at 0 V and TVDD at the supply. The pulse is ngspice's ``exp`` source with both delays equal, i(t) = I0 (exp(-t/100 ps) - exp(-t/10 ps)), so its charge is I0 times 90 ps. The node and Q are read 10 ns after the pulse, so that a loop left near its balance point by a charge close to the critical one has settled. The stored value has flipped when both are within 10% of the opposite rail and has held when both are within 10% of their own rail, and anything else fails the run. The critical charge is the least charge that flips the stored value. It is found in one ngspice process by a bisection over 1 fC to 300 fC that first simulates both ends and then takes 12 steps, so the result lies within 0.073 fC of the last charge that held. The target is 10 fC at both corners. The integral of the source current for a 10 fC pulse into A was 10.0000 fC at tt on the extracted cell, against the analytic 111.11 uA times 90 ps, within the window of 2%.
 
 .. list-table::
    :header-rows: 1
@@ -403,143 +403,254 @@ A double-exponential current with a rise constant of 10 ps and a fall constant o
    * - Corner
      - Node
      - Stored
-     - Extracted
-     - Schematic
+     - State
+     - Critical charge
    * - tt_1p20V_25C
      - A
      - 1
-     - 42.61 fC
-     - 22.97 fC
+     - hold
+     - 16.62 fC
    * - tt_1p20V_25C
      - A
      - 0
-     - 61.30 fC
-     - 36.99 fC
+     - hold
+     - 33.12 fC
    * - tt_1p20V_25C
      - R
      - 1
-     - 93.42 fC
-     - 55.75 fC
+     - hold
+     - 34.87 fC
    * - tt_1p20V_25C
      - R
      - 0
-     - 125.10 fC
-     - 72.90 fC
+     - hold
+     - 86.85 fC
+   * - tt_1p20V_25C
+     - BL
+     - 1
+     - sleep
+     - 24.07 fC
+   * - tt_1p20V_25C
+     - BL
+     - 0
+     - sleep
+     - 44.87 fC
+   * - tt_1p20V_25C
+     - BLB
+     - 1
+     - sleep
+     - 16.18 fC
+   * - tt_1p20V_25C
+     - BLB
+     - 0
+     - sleep
+     - 17.64 fC
    * - ss_1p08V_125C
      - A
      - 1
-     - 37.72 fC
-     - 18.59 fC
+     - hold
+     - 13.99 fC
    * - ss_1p08V_125C
      - A
      - 0
-     - 47.72 fC
-     - 24.58 fC
+     - hold
+     - 25.09 fC
    * - ss_1p08V_125C
      - R
      - 1
-     - 76.84 fC
-     - 41.08 fC
+     - hold
+     - 28.23 fC
    * - ss_1p08V_125C
      - R
      - 0
-     - 96.99 fC
-     - 48.30 fC
+     - hold
+     - 64.00 fC
+   * - ss_1p08V_125C
+     - BL
+     - 1
+     - sleep
+     - 17.42 fC
+   * - ss_1p08V_125C
+     - BL
+     - 0
+     - sleep
+     - 30.27 fC
+   * - ss_1p08V_125C
+     - BLB
+     - 1
+     - sleep
+     - 12.83 fC
+   * - ss_1p08V_125C
+     - BLB
+     - 0
+     - sleep
+     - 13.19 fC
 
-The least figure is a 1 on A at both corners, 42.6 fC at tt and 37.7 fC at ss on the extracted cell, so every static node of the core keeps the 10 fC target with room. The bisection of A holding 1 is repeated at each corner by a second simulation, two single strikes at 0.95 and 1.05 times the bisected charge, which must hold and flip. At tt on the extracted cell the single strikes also refuse a charge twice and half the bisected one, both of whose strikes flip and hold alike.
+The least figure is BLB holding 1 in sleep at both corners, 16.2 fC at tt and 12.8 fC at ss, and the least of the core is A holding 1 at ss, 14.0 fC, so every static node keeps the 10 fC target. The bisection of A holding 1 is repeated at each corner by a second simulation, two single strikes at 0.95 and 1.05 times the bisected charge, which must hold and flip, and the single strikes also refuse a charge twice and half the bisected one. The integral of the source current of a 10 fC pulse was 9.995 fC into A and 10.003 fC into BL in sleep.
 
 Strikes on the control complements
 ----------------------------------
 
-SAVEB, RESTOREB and CLKB are high while SAVE, RESTORE and CLK are low. A strike that pulls one of them down turns on the PMOS of its path: SAVEB opens the SAVE stacks, RESTOREB the RESTORE stacks, and CLKB the PMOS of T1. Two ways can keep a 10 fC strike from opening a path. The complement inverters can be sized to hold the node, or each stack can be given one more device gated from an independent node, so that one strike never opens it.
-
-The hand estimate is made for SAVEB at ss. The node carries the gates of the outer PMOS of both SAVE stacks (1.07 um by 0.13 um each, at most 2.4 fF each with the oxide of 1.97 nm) and the drains of the complement inverter (about 0.4 fF for the PMOS and 0.2 fF for the reverse-biased NMOS from the kit's junction parameters), about 5.4 fF in all. A 10 fC pulse would move 5.4 fF by 1.9 V, so the node is held by the current of the complement inverter's PMOS, which is on while SAVE is low. A 10 fC pulse has I0 = 111 uA and a peak of 77.4 uA at 26 ps. The on device of 1.07 um saturates at 129.6 uA at ss, above the peak, so SAVEB falls only until the on device's current in its linear region matches the pulse, which is at a drop of 0.277 V. The rest of the 10 fC flows through the on device. The outer PMOS of a stack passes 1 uA at a gate drive of 0.387 V, so the path stays off. It would start to open at about 12.1 fC, where the on device carries the peak at a drop of 0.387 V. The estimate neglects the node's capacitance, which only slows the drop, so the simulated drop is smaller.
-
-The simulated strikes below agree with the estimate. Each run holds a 1 in the balloon, 0 in the core (R at 0) and D at 1 with CLK, SAVE and RESTORE low, which is the state that a strike on a complement can corrupt, and strikes 10 fC towards TVSS. A run passes when BL and BLB stay within 10% of their rails throughout and Q ends at 0. The command compares the estimate and the simulation of SAVEB and requires the simulated drop to lie between 0.6 and 1.1 times the estimated one. These runs are made with VDD on and were not repeated behind a header or a footer.
+SAVEB, RESTOREB and CLKB are high while SAVE, RESTORE and CLK are low. A strike that pulls one of them down turns on the PMOS of its path: SAVEB opens the SAVE stack and cuts the keeper's NMOS half, RESTOREB opens the RESTORE stacks and the feedback cut, and CLKB the PMOS of T1. Each run holds a 1 in the balloon and strikes 10 fC towards TVSS, in hold (VDD on, 0 in the core, D at 1, CLK low) and in sleep (VDD and D at 0 V). A run passes when BL and BLB stay within 10% of their rails, A stays within 10% of its rail in sleep, and Q ends at 0 in hold.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Node
+     - State
      - Node least (V)
      - BLB most (V)
-     - BL least (V)
      - A most (V)
-     - Q end (V)
      - Result
    * - tt_1p20V_25C
      - SAVEB
-     - 1.077
-     - 0.0012
-     - 1.1931
-     - 0.0007
-     - 5.1e-08
+     - hold
+     - 0.535
+     - 0.022
+     - 0.001
      - held
    * - tt_1p20V_25C
      - RESTOREB
-     - 1.074
-     - 0.0014
-     - 1.1985
-     - 0.0006
-     - 5.09e-08
+     - hold
+     - 0.748
+     - 0.005
+     - 0.010
      - held
    * - tt_1p20V_25C
      - CLKB
-     - 1.084
-     - 0.0005
-     - 1.1997
-     - 0.0025
-     - 5.1e-08
+     - hold
+     - 0.870
+     - 0.000
+     - 0.012
+     - held
+   * - tt_1p20V_25C
+     - SAVEB
+     - sleep
+     - 0.535
+     - 0.022
+     - 0.040
+     - held
+   * - tt_1p20V_25C
+     - RESTOREB
+     - sleep
+     - 0.740
+     - 0.005
+     - 0.047
      - held
    * - ss_1p08V_125C
      - SAVEB
-     - 0.910
-     - 0.0022
-     - 1.0696
-     - 0.0011
-     - 6.22e-07
-     - held
+     - hold
+     - -0.022
+     - 0.205
+     - 0.002
+     - disturbed
    * - ss_1p08V_125C
      - RESTOREB
-     - 0.903
-     - 0.0026
-     - 1.0776
-     - 0.0010
-     - 6.22e-07
+     - hold
+     - 0.415
+     - 0.007
+     - 0.029
      - held
    * - ss_1p08V_125C
      - CLKB
-     - 0.921
-     - 0.0008
-     - 1.0796
-     - 0.0039
-     - 6.22e-07
+     - hold
+     - 0.615
+     - 0.001
+     - 0.019
      - held
+   * - ss_1p08V_125C
+     - SAVEB
+     - sleep
+     - -0.022
+     - 0.204
+     - 0.039
+     - disturbed
+   * - ss_1p08V_125C
+     - RESTOREB
+     - sleep
+     - 0.406
+     - 0.008
+     - 0.115
+     - disturbed
+
+At ss a 10 fC strike on SAVEB lifts BLB to 0.20 V and one on RESTOREB in sleep lifts A to 0.115 V. The balloon keeps its bit in every run, but the rule asks that the path stay shut, so the three runs are listed misses and stand in ``signoff/pending`` (``plan:test:complement_strikes``). The complement inverters have PMOS of 0.22 um, the widest a short island holds, and a second finger did not fit the area limit. The hand estimate of the command takes the node's capacitance at the hold operating point and the on-device curve, and the simulated drop of SAVEB is 1.04 times it at tt and 1.06 times at ss (window 0.6 to 1.1). By the estimate the SAVE path starts to open above about 8.6 fC at tt and 6.4 fC at ss.
+
+Datasheet
+---------
+
+The table compares the cell with sg13g2_dfrbp_1 of the kit, before and after the redraw. The figures of zarth_rdff_1 come from ``lib/zarth_tt_1p20V_25C.lib`` and ``lib/zarth_ss_1p08V_125C.lib`` (``make views``), the sleep current from ``sleep_leak_rdff_1`` (``signoff sim signoff/zarth.toml sleep_leak_rdff_1``) and the kit's from its own Liberty files. CLK to Q is taken at a clock slew of 0.0966 ns and a load of 0.0234 pF, setup and hold at D and CLK slews of 0.3294 ns (the kit's interpolated there). The first drawn cell's figures are those of the Liberty committed before the redraw.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - On device saturated (uA)
-     - Pulse peak (uA)
-     - Hand drop (V)
-     - Simulated drop (V)
-     - Threshold (V)
-     - Opens above (fC)
-   * - tt_1p20V_25C
-     - 226.3
-     - 77.4
-     - 0.156
-     - 0.123
-     - 0.392
-     - 19.6
-   * - ss_1p08V_125C
-     - 129.6
-     - 77.4
-     - 0.277
-     - 0.170
-     - 0.387
-     - 12.1
+   * - Figure
+     - First drawn, tt
+     - Redrawn, tt
+     - Redrawn, ss
+     - sg13g2_dfrbp_1, tt
+     - sg13g2_dfrbp_1, ss
+   * - area (LEF size)
+     - 359.9 um2
+     - 178.4 um2
+     - 178.4 um2
+     - 52.6 um2
+     - 52.6 um2
+   * - CLK to Q, rise and fall
+     - see its Liberty
+     - 0.333, 0.217 ns
+     - 0.527, 0.327 ns
+     - 0.287, 0.262 ns
+     - 0.429, 0.398 ns
+   * - setup, D rise and fall
+     - see its Liberty
+     - 0.164, 0.335 ns
+     - 0.212, 0.380 ns
+     - 0.162, 0.149 ns
+     - 0.252, 0.216 ns
+   * - hold, D rise and fall
+     - see its Liberty
+     - 0.032, 0.188 ns
+     - 0.039, 0.155 ns
+     - -0.107, -0.069 ns
+     - -0.156, -0.081 ns
+   * - D capacitance
+     - 36.5 fF
+     - 16.5 fF
+     - 16.5 fF
+     - 1.55 fF
+     - 1.46 fF
+   * - CLK capacitance
+     - 12.4 fF
+     - 10.6 fF
+     - 10.4 fF
+     - 2.80 fF
+     - 2.61 fF
+   * - awake leakage (Liberty)
+     - see its Liberty
+     - 279 pW
+     - 1382 pW
+     - 567 pW
+     - 2634 pW
+   * - sleep current, worse bit
+     - 0.303 nA
+     - 0.087 nA
+     - 0.380 nA
+     - none (no retention)
+     - none
+   * - least SAVE, RESTORE width
+     - see its bench
+     - 0.369, 0.339 ns
+     - 0.678, 0.587 ns
+     -
+     -
+   * - clock-high limit
+     - 195 us
+     - 154 us
+     - 15.9 us
+     -
+     -
 
-Sizing the complement inverters is the way that keeps a 10 fC strike out. The unit inverters already hold SAVEB at ss with about 20% of charge to spare, and RESTOREB and CLKB fell no further. Doubling the PMOS of the complement inverters doubles the current at every drop and so raises the opening charge to about 24 fC. One more device in each stack would make every path immune to a single strike, but it adds a device to each of the six stacks and a second complement inverter for each of SAVE and RESTORE, and it lengthens PMOS stacks that already need two in parallel to write the balloon and restore the core. An extra device is therefore not needed for 10 fC.
+The targets of the redraw were D and CLK capacitance of at most 6 fF and a CLK-to-Q delay of at most 1.15 times the kit's. The fall delay meets it (0.83 and 0.82 times), the rise does not (1.16 and 1.23 times), and both capacitances stay above it, because D drives A through T1 and A carries the master inverter's gates, the feedback switch, the RESTORE outputs and about 7 fF of wire from the island. These misses stand in ``signoff/pending`` (``plan:target:rdff_1_pins``).
+
+D must be low through every sleep, driven from the gated domain or through zarth_isolo_1 clamping it to 0 while ISO is high. SAVE and RESTORE pulses must be at least the widths above at the corner of use (the retention bench uses 1 ns), and CLK must not stay high longer than the clock-high limit.

@@ -248,7 +248,7 @@ The energies at tt were compared with a hand calculation from the netlists that 
      - 230.2
      - 1.806
 
-On the mixed cell e_tvdd_fj and cycle_energy_fj lie outside the window, and the comparison fails. A rerun of the tt deck at steps of 0.5 ns, with the wake phase split at 1024 ns, gave 42.6 fC from TVDD in the save phase, 138.8 fC from 1015 ns to 1024 ns and 92.9 fC from 1024 ns to 1037 ns. The wake up to 1024 ns is 1.18 times the hand figure of VVDD. The rest falls in the save phase and around RESTORE, which the hand calculation leaves out.
+On the mixed cell e_tvdd_fj and cycle_energy_fj lie outside the window. The command lists both as misses, and they stand in ``signoff/pending`` until the hand calculation covers the short-circuit current of the wake and the save phase. A rerun of the tt deck at steps of 0.5 ns, with the wake phase split at 1024 ns, gave 42.6 fC from TVDD in the save phase, 138.8 fC from 1015 ns to 1024 ns and 92.9 fC from 1024 ns to 1037 ns. The wake up to 1024 ns is 1.18 times the hand figure of VVDD. The rest falls in the save phase and around RESTORE, which the hand calculation leaves out.
 
 Faults and checks
 -----------------
@@ -271,7 +271,7 @@ Two faults of ``tests/faults`` are planted by the sign-off's [[fault]] entries, 
      - hold_rdff_1_q
      - 1.20 V at tt, 1.08 V at ss
 
-``tests/retention_checks.py`` runs each bench through ``signoff sim`` on a copy of ``signoff/zarth.toml`` whose deck is edited as ``tests/cases/retention/cases.json`` lists. The retention and sleep-cycle benches must report no value without the discharge device and with SLEEP low, and every bench must report no value with a measure that cannot trigger, with an undefined subcircuit and with an ngspice that exits with 1. The collapse, wake, 10% and toggle thresholds are each tried just inside and just past, each worst of 0 and 1 is tried with only one of the two wrong, and the break-even is checked with no saving and with a saving of 1%. The netlists of the clean runs at tt are then simulated again with RESTORE gated by BL (both errors must read at least 90% of the supply), with the balloon on VDD and with T1 always on, and the energies are compared with the hand calculation above. The RESTORE stacks are found by connection from A, so either order of a stack is planted. With T1 always on, the loop of the mixed cell holds a 0 against D at 1, so only the rows of the hold bench (q_error_v and toggle_error_v) must read at least 90% of the supply. Under ctest, beside the other tests of the flip-flop on three cores, the command took 9 min 9 s and printed 103 results, of which two failed (the energy comparisons above) and one was a miss (the break-even row).
+``tests/retention_checks.py`` runs each bench through ``signoff sim`` on a copy of ``signoff/zarth.toml`` whose deck is edited as ``tests/cases/retention/cases.json`` lists. The retention and sleep-cycle benches must report no value without the discharge device and with SLEEP low, and every bench must report no value with a measure that cannot trigger, with an undefined subcircuit and with an ngspice that exits with 1. The collapse, wake, 10% and toggle thresholds are each tried just inside and just past, each worst of 0 and 1 is tried with only one of the two wrong, and the break-even is checked with no saving and with a saving of 1%. The netlists of the clean runs at tt are then simulated again with RESTORE gated by BL (both errors must read at least 90% of the supply), with the balloon on VDD and with T1 always on, and the energies are compared with the hand calculation above. The RESTORE stacks are found by connection from A, so either order of a stack is planted. With T1 always on, the loop of the mixed cell holds a 0 against D at 1, so only the rows of the hold bench (q_error_v and toggle_error_v) must read at least 90% of the supply. Under ctest, beside the other tests of the flip-flop on three cores, the command took 9 min 9 s and printed 103 results, of which two failed (the energy comparisons above, listed as misses since) and one was a miss (the break-even row).
 
 .. code-block:: sh
 

@@ -127,7 +127,7 @@ A flip-flop is described in ``char/cells.json`` by the keys below. The library p
      - SAVE and RESTORE at 0
      - pins held at one level in every run, and named in every ``when``
    * - ``related_pins``
-     - D and Q to VDD and VSS; CLK, SAVE and RESTORE to TVDD and TVSS
+     - D, CLK and Q to VDD and VSS; SAVE and RESTORE to TVDD and TVSS
      - the power and ground pg pin of every signal pin
    * - ``stored_nodes``
      - a and r at the bit, x and b at its complement
@@ -151,7 +151,7 @@ A flip-flop is described in ``char/cells.json`` by the keys below. The library p
      - 0.5 ns
      - added to the half width of a seeded bracket
 
-The related pins follow the circuit: D feeds the master inverter and Q is driven by the output inverter, both on VDD and VSS, while CLK, SAVE and RESTORE drive the clock, SAVE and RESTORE inverters on TVDD and TVSS. VDD and VSS are ``primary_power`` and ``primary_ground``, TVDD and TVSS ``backup_power`` and ``backup_ground``. The Liberty cell holds ``ff (IQ, IQN)`` with ``clocked_on : "!CLK"`` and ``next_state : "D"``, and Q has ``function : "IQ"``. It carries no internal power.
+The related pins follow the circuit: D feeds the master inverter, CLK the clock inverter, and Q is driven by the output inverter, all on VDD and VSS, while SAVE and RESTORE drive their complement inverters on TVDD and TVSS. VDD and VSS are ``primary_power`` and ``primary_ground``, TVDD and TVSS ``backup_power`` and ``backup_ground``. The Liberty cell holds ``ff (IQ, IQN)`` with ``clocked_on : "!CLK"`` and ``next_state : "D"``, and Q has ``function : "IQ"``. It carries no internal power.
 
 Every run starts with the clock high and the data at the complement of the bit to be stored, and a first clock fall stores that complement, so that each measured output edge is a change. The edges that set the state use the fastest slew of the grid. The balloon of zarth_rdff_1 (bl and blb) keeps whatever SAVE last wrote, and no pin sets it. Every run starts it by ``.ic`` in each state that ``retained_states`` names, and where two states are named, the slower delay, the larger constraint and the mean leakage are stated. The cell as first drawn moved the fall delay from CLK to Q by 5.6 to 6.7 percent with the balloon's state, and was run in both states. The redrawn cell is run in one, with bl at 0 (``retained_states`` [0]), which halves its runs. With SAVE and RESTORE low the balloon reaches node a only through the RESTORE stack, whose enables now sit next to a, and it no longer moves the arcs: on the extracted cell at tt, both states give each delay and transition of Q within 0.01 percent of each other at slews of 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and loads of 0.001, 0.0234 and 0.3 pF. The order of the stack is not what keeps the balloon out of the redrawn core: a copy with the old order (the blb-gated devices next to a) moves the delays by at most 0.36 percent and the transition of Q rising by at most 1.7 percent over the same points, and one with the old order and the old widths (1.48 um NMOS, 1.07 um PMOS) by 0.52 and 0.98 percent at 0.0186 ns and 0.0234 pF. The leakage of a clock and data state moves by up to 6.6 percent with the balloon's state (256 to 331 pW over the states and both balloon states at tt, 1326 to 1442 pW at ss), and the cell's figure with bl at 0 lies 0.7 percent (tt) and 0.6 percent (ss) below the mean of both balloon states.
 

@@ -27,8 +27,12 @@ Each figure is the time that ``.ci/run`` printed on a clean clone of main, with 
      - 2
      - 1875 s
      - 60 min
+   * - 199ef57
+     - 2
+     - 1535 s
+     - 60 min
 
-The run of f51170d adds the mixed test cell and the benches sleep_leak_rdff_1, pulse_rdff_1 and capture_rdff_1 with their tests (26 tests in 826 s, rdff_checks 560 s and retention_checks 512 s the longest), and ended SIGNOFF OPEN with arcs and spec open under their pending rows. The two runs of 4e47161 build zarthgen and zarthchar, draw and extract the five cells, characterise both corners (820 ngspice runs), run the 22 tests, place and route shiftreg16 and run the whole sign-off, which ended SIGNOFF OPEN with its open items (arcs and spec) in signoff/pending.
+The run of 199ef57 has the redrawn zarth_rdff_1, characterised in one balloon state, and 27 tests (805 s, rdff_checks and retention_checks the longest), and ended SIGNOFF OPEN with arcs and spec open under their pending rows. The run of f51170d adds the mixed test cell and the benches sleep_leak_rdff_1, pulse_rdff_1 and capture_rdff_1 with their tests (26 tests in 826 s, rdff_checks 560 s and retention_checks 512 s the longest), and ended SIGNOFF OPEN with arcs and spec open under their pending rows. The two runs of 4e47161 build zarthgen and zarthchar, draw and extract the five cells, characterise both corners (820 ngspice runs), run the 22 tests, place and route shiftreg16 and run the whole sign-off, which ended SIGNOFF OPEN with its open items (arcs and spec) in signoff/pending.
 
 In the two-core run of ae99006, which took 3751 s, the characterisation took 13 to 14 minutes and ran twice, because ``make test`` made the library again. The drawn cells and the Liberty are now stamp files of the Makefile, so that the second ``make library`` does nothing. The tests took 1218 s in that run and 1194 s in the two-core run of 4e47161, close to half of the sum of their single times (2395 s in ae99006), with rdff_checks (925 s) and retention_checks (869 s) the longest. With eight cores the tests took 631 s, which the longest single test bounds. On two cores the sign-off took about nine minutes, of which the arcs and spec checks of zarth_rdff_1 and the four faults are the most.
 

@@ -38,6 +38,8 @@ Ports
      - power
      - the always-on supply (TVDD) and the true ground (TVSS), on the TopMetal ring
 
+The least SAVE and RESTORE widths of zarth_rdff_1 (flip-flop page) hold for 50 ps edges at the pin on the nominal cell, and slower edges need longer pulses. aon_save_1 and aon_restore_1 each drive 16 pins, and pulses of 1 ns at save and restore fail at ss_1p08V_125C, and at tt_1p20V_25C with about 60 fF of wire on each of those nets. The width that these drivers need is not measured.
+
 Every control input passes through two always-on inverters, and clk through one. Each pair of stages has its own clock inverter in the gated region, so every stage sees the polarity of clk. An inverter sits in front of each stage, so the stages hold din and its complement in turn, and q follows din after 16 falling edges. Note that q leaves the gated region without an isolation cell, because zarth_isolo_1 and zarth_isohi_1 are not drawn yet.
 
 The clock is distributed in the Verilog. TritonCTS cannot build a tree from inverters alone: ``clock_tree_synthesis -buf_list zarth_inv_1 -root_buf zarth_inv_1`` stops with RSZ-0022 (no buffers found), and the library has no buffer yet. No step of the flow is timing-driven. The typical Liberty is read for linking, the placers take every cell's size from the LEF, and the block's timing is not analysed.
@@ -71,7 +73,7 @@ Global placement runs at a target density of 0.7. The cells of the gated region 
 Retention inputs
 ----------------
 
-In sleep VVDD collapses, and the core NWell of a retention cell falls with it. The D of every zarth_rdff_1, zarth_rdff_tg_1 and zarth_rlat_1 must therefore be low through every sleep, because a D at the supply forward-biases the drain of T1's PMOS into the collapsed well (16.8 mA in a probe, "Design review of the library architecture", R17). D is driven from the gated domain or through zarth_isolo_1, which clamps its output to 0 while ISO is high ("Zarth library architecture", section "Retention flip-flop").
+In sleep the headers are off, and VVDD falls by the leakage of the gated cells until it settles where the headers' off current meets that leakage. The core NWell of a retention cell falls with it. The library holds no discharge device, and without one VVDD can settle far above 0 V at ss, so that gated outputs sit at a partial level for the whole sleep. The D of every zarth_rdff_1, zarth_rdff_tg_1 and zarth_rlat_1 must therefore be low through every sleep, because a D at the supply forward-biases the drain of T1's PMOS into the fallen well (16.8 mA in a probe, "Design review of the library architecture", R17). D is driven from the gated domain or through zarth_isolo_1, which clamps its output to 0 while ISO is high ("Zarth library architecture", section "Retention flip-flop").
 
 ``zarth::check_retention_d`` runs right after the regions are made, before anything is placed. The driver of D is the instance whose output pin lies on D's net, or the block input on that net. The flow stops on every retention cell that breaks the rule, and names the instance, its D net and the driver.
 

@@ -36,6 +36,8 @@ Corners
 
 The seven slew points (0.0186 to 2.5074 ns) and seven load points (0.001 to 0.3 pF) are read from the kit's Liberty of the same corner each time zarthchar runs. The model sections and the order of the ``.lib`` lines are those that the sign-off uses.
 
+The library is characterised and checked at these two corners only. Hold at a fast or hot corner is not characterised. A four-stage shift path of zarth_rdff_1 with zarth_inv_1 data inverters, clocked by zarth_inv_1 leaves as in shiftreg16, was seen to shift wrong bits with slow clock edges, inside the Liberty's max_transition, at tt, 1.2 V, 125 C and at ff, 1.32 V, 125 C. On the slow falling edge the launching stage's Q changes while T1 of the receiving stage still conducts.
+
 Cells
 -----
 

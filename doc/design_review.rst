@@ -140,7 +140,7 @@ The first drawn zarth_rdff_1 drew as much current asleep as awake at ss, so the 
    * - R17
      - T1's PMOS in the island keeps a large junction current, and in the core well an always-on D at the supply forward-biases its drain
      - D is low through every sleep, the block flow refuses a retention cell whose D comes from an always-on cell other than an isolation cell, and the loop is cut while RESTORE is high
-     - T1 and the clock inverter lie in the core's NWell on VDD. The datasheet states the rule (flip-flop page), the block flow's check refuses an always-on driver (test ``block_cases``), and the feedback switch is cut while RESTORE is high, so that a narrow RESTORE stack restores in 0.59 ns at ss (``pulse_rdff_1``)
+     - T1 and the clock inverter lie in the core's NWell on VDD. The datasheet states the rule (flip-flop page), the block flow's check refuses an always-on driver (test ``block_cases``), and the feedback switch is cut while RESTORE is high, so that a narrow RESTORE stack restores in 0.59 ns at ss with 50 ps edges (``pulse_rdff_1``)
    * - R18
      - the sleep-current bench held D at its best case
      - with the rule of R17, D at 0 V is the only sleep state

@@ -143,6 +143,8 @@ SAVE and RESTORE are held low in normal operation, and Liberty and the logic che
      - restart CLK
      - normal operation
 
+save_min_ns and restore_min_ns are the widths that ``pulse_rdff_1`` finds (see Widths of SAVE and RESTORE). They hold for 50 ps edges at the pin on the nominal cell, and a pulse with slower edges must be longer.
+
 D must be low through every sleep. It is driven from the gated domain, or through an isolation cell (zarth_isolo_1) that clamps it to 0 while ISO is high. An always-on D at the supply would forward-bias the drain of T1's PMOS into the collapsed core well. The block flow refuses a retention cell whose D comes from an always-on cell other than an isolation cell (see the block page).
 
 Clock-high limit
@@ -282,25 +284,27 @@ The bench ``pulse_rdff_1`` (``benches/pulse/pulse_rdff_1.sp``) finds the least S
      - tt_1p20V_25C
      - ss_1p08V_125C
    * - SAVE, 1 over 0
-     - 0.286 ns
-     - 0.504 ns
+     - 0.369 ns
+     - 0.678 ns
    * - SAVE, 0 over 1
-     - 0.374 ns
-     - 0.556 ns
+     - 0.332 ns
+     - 0.571 ns
    * - save_min_ns
-     - 0.374 ns
-     - 0.556 ns
+     - 0.369 ns
+     - 0.678 ns
    * - RESTORE to 1
-     - 0.468 ns
-     - 0.714 ns
+     - 0.339 ns
+     - 0.587 ns
    * - RESTORE to 0
-     - 0.185 ns
-     - 0.292 ns
+     - 0.223 ns
+     - 0.373 ns
    * - restore_min_ns
-     - 0.468 ns
-     - 0.714 ns
+     - 0.339 ns
+     - 0.587 ns
 
-The figures are those of ``signoff sim signoff/zarth.toml pulse_rdff_1``. The test ``pulse_bench`` repeats each width at ss with single transients at 0.95 and 1.05 times it, which must fail and write, checks that the slower direction is picked in both orders on two copies of the netlist with narrowed stack devices, and refuses brackets whose ends both write or both fail, swapped ends, and an upper end two steps short of the found width. SAVE and RESTORE pulses in a sleep sequence must be at least these widths at the slow corner.
+The figures are those of ``signoff sim signoff/zarth.toml pulse_rdff_1``. The test ``pulse_bench`` repeats each width at ss with single transients at 0.95 and 1.05 times it, which must fail and write, checks that the slower direction is picked in both orders on two copies of the netlist with narrowed stack devices, and refuses brackets whose ends both write or both fail, swapped ends, and an upper end two steps short of the found width.
+
+These widths hold for 50 ps edges at the pin on the nominal cell, without mismatch, and a pulse with slower edges must be longer. SAVE writes BLB through two 0.30 um NMOS in series against the keeper, and a slow edge leaves little of the pulse at the full level. In shiftreg16 one zarth_inv_1 drives the 16 SAVE pins and another the 16 RESTORE pins, and 1 ns pulses at the block's save and restore inputs leave balloons unwritten, so that wrong bits are shifted out after RESTORE, at ss_1p08V_125C, and at tt_1p20V_25C with about 60 fF of wire on each of those nets. The width that such a driver needs is not measured. A sleep sequence must give SAVE and RESTORE at least these widths at the corner of use, and more where its edges are slower than 50 ps.
 
 SAVE and RESTORE
 ----------------
@@ -638,10 +642,10 @@ The table compares the cell with sg13g2_dfrbp_1 of the kit, before and after the
      - 0.380 nA
      - none (no retention)
      - none
-   * - least SAVE, RESTORE width
+   * - least SAVE, RESTORE width, 50 ps edges
      - see its bench
-     - 0.369, 0.339 ns
-     - 0.678, 0.587 ns
+     - see Widths of SAVE and RESTORE
+     - see Widths of SAVE and RESTORE
      -
      -
    * - clock-high limit
@@ -653,4 +657,4 @@ The table compares the cell with sg13g2_dfrbp_1 of the kit, before and after the
 
 The targets of the redraw were D and CLK capacitance of at most 6 fF and a CLK-to-Q delay of at most 1.15 times the kit's. The fall delay meets it (0.83 and 0.82 times), the rise does not (1.16 and 1.23 times), and both capacitances stay above it, because D drives A through T1 and A carries the master inverter's gates, the feedback switch, the RESTORE outputs and about 7 fF of wire from the island. These misses stand in ``signoff/pending`` (``plan:target:rdff_1_pins``).
 
-D must be low through every sleep, driven from the gated domain or through zarth_isolo_1 clamping it to 0 while ISO is high. SAVE and RESTORE pulses must be at least the widths above at the corner of use (the retention bench uses 1 ns), and CLK must not stay high longer than the clock-high limit.
+D must be low through every sleep, driven from the gated domain or through zarth_isolo_1 clamping it to 0 while ISO is high. SAVE and RESTORE pulses must be at least save_min_ns and restore_min_ns at the corner of use (the retention bench uses 1 ns with 50 ps edges). These widths hold for 50 ps edges at the pin on the nominal cell, and slower edges need longer pulses. Pulses of 1 ns at the save and restore inputs of shiftreg16 fail at ss_1p08V_125C, and at tt_1p20V_25C with about 60 fF of wire on each of those nets. CLK must not stay high longer than the clock-high limit.

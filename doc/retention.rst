@@ -28,7 +28,7 @@ The figures on this page were printed by
 Retention
 ---------
 
-Each domain of the retention deck is one zarth_rdff_1 whose VDD pin is the gated rail VVDD of its own zarth_hdrsw_x4. A discharge device, an sg13_lv_nmos of 1.0 um by 0.13 um from VVDD to ground with its gate on SLEEP, pulls the rail down while SLEEP is high, so that VVDD collapses within a nanosecond and not by leakage alone. TVDD comes from an ideal source at the supply, and TVSS and VSS are ground. D reaches the flip-flop through a buffer of two inverters on VVDD (sg13_lv_nmos of 0.74 um and sg13_lv_pmos of 1.12 um), so that it falls with the rail in sleep, as a D driven from the gated domain does. A D held at the supply from outside the domain would forward-bias the drain of T1's PMOS into the collapsed core well and hold VVDD up. Four domains run in one transient: a saved 0 and a saved 1, each once with RESTORE and once without it (the control runs). All edges take 50 ps.
+Each domain of the retention deck is one zarth_rdff_1 whose VDD pin is the gated rail VVDD of its own zarth_hdrsw_x4. A discharge device, an sg13_lv_nmos of 1.0 um by 0.13 um from VVDD to ground with its gate on SLEEP, pulls the rail down while SLEEP is high, so that VVDD collapses within a nanosecond and not by leakage alone. The discharge device belongs to the deck, not to the library, which holds none. In a block VVDD falls by leakage alone once the headers are off, and can settle far above 0 V at ss (see the block page). TVDD comes from an ideal source at the supply, and TVSS and VSS are ground. D reaches the flip-flop through a buffer of two inverters on VVDD (sg13_lv_nmos of 0.74 um and sg13_lv_pmos of 1.12 um), so that it falls with the rail in sleep, as a D driven from the gated domain does. A D held at the supply from outside the domain would forward-bias the drain of T1's PMOS into the collapsed core well and hold VVDD up. Four domains run in one transient: a saved 0 and a saved 1, each once with RESTORE and once without it (the control runs). All edges take 50 ps.
 
 .. list-table::
    :header-rows: 1

@@ -14,6 +14,8 @@ Each cell is written as a stick file (cells/NAME.stick) and drawn by zarthgen, a
 | zarth_hdrsw_x4 | PMOS header from TVDD to the VDD rail, off while SLEEP is high | SLEEP, TVDD, VDD, VSS | drawn in an always-on island, DRC and LVS clean, switch_dc bench met at both corners |
 | zarth_rdff_1 | falling-edge D flip-flop with a balloon latch on TVDD and TVSS | D, CLK, SAVE, RESTORE, Q, TVDD, TVSS, VDD, VSS | a mixed cell of 59 sites: core in an NWell on VDD, the always-on part in one short TVDD island; DRC and LVS clean, capture, critical charge, restore, sleep current and SAVE and RESTORE widths checked after extraction, characterised at both corners with setup, hold and pulse widths |
 
+Both corners are tt_1p20V_25C and ss_1p08V_125C, and the library is characterised and checked at these two only. Hold at a fast or hot corner is not characterised, and a shift path of zarth_rdff_1 with slow clock edges was seen to shift wrong bits at tt, 1.2 V, 125 C and at ff, 1.32 V, 125 C.
+
 The cells of the plan that are not drawn yet, and every figure that is not met, are listed in signoff/pending.
 
 ## Building and testing

@@ -657,4 +657,4 @@ The table compares the cell with sg13g2_dfrbp_1 of the kit, before and after the
 
 The targets of the redraw were D and CLK capacitance of at most 6 fF and a CLK-to-Q delay of at most 1.15 times the kit's. The fall delay meets it (0.83 and 0.82 times), the rise does not (1.16 and 1.23 times), and both capacitances stay above it, because D drives A through T1 and A carries the master inverter's gates, the feedback switch, the RESTORE outputs and about 7 fF of wire from the island. These misses stand in ``signoff/pending`` (``plan:target:rdff_1_pins``).
 
-D must be low through every sleep, driven from the gated domain or through zarth_isolo_1 clamping it to 0 while ISO is high. SAVE and RESTORE pulses must be at least save_min_ns and restore_min_ns at the corner of use (the retention bench uses 1 ns with 50 ps edges). These widths hold for 50 ps edges at the pin on the nominal cell, and slower edges need longer pulses. Pulses of 1 ns at the save and restore inputs of shiftreg16 fail at ss_1p08V_125C, and at tt_1p20V_25C with about 60 fF of wire on each of those nets. CLK must not stay high longer than the clock-high limit.
+D must be low through every sleep, driven from the gated domain or through zarth_isolo_1 clamping it to 0 while ISO is high. SAVE and RESTORE pulses must be at least save_min_ns and restore_min_ns at the corner of use (the retention bench uses 1 ns with 50 ps edges). These widths hold for 50 ps edges at the pin on the nominal cell, and slower edges need longer pulses (see Widths of SAVE and RESTORE for the block's 1 ns pulses, which fail). CLK must not stay high longer than the clock-high limit.
